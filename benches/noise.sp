@@ -1,0 +1,83 @@
+* DSB noise estimate from .noise at the eight static codes of FCW 128
+.param vdd={vdd}
+.param code=0 sign=0
+.func bit(c, k) {floor(c/2^k) - 2*floor(c/2^(k+1))}
+.include $ROOT/cells/driver.sp
+.include $ROOT/cells/bank.sp
+.include $ROOT/cells/mixer.sp
+
+* supplies, each rail through 0.5 ohm and 1 nH
+VDDA vdda_pin 0 {vdd}
+RDDA vdda_pin vdda_l 0.5
+LDDA vdda_l vdda 1n
+VSSA vssa_pin 0 0
+RSSA vssa_pin vssa_l 0.5
+LSSA vssa_l vssa 1n
+VDDD vddd_pin 0 {vdd}
+RDDD vddd_pin vddd_l 0.5
+LDDD vddd_l vddd 1n
+VSSD vssd_pin 0 0
+RSSD vssd_pin vssd_l 0.5
+LSSD vssd_l vssd 1n
+VREF vref 0 {vdd/2}
+
+* RF source, and the clock held low so every driver flop holds its code
+VRF rf_src 0 DC 0 AC 1
+RRF rf_src rf_in 50
+RCLK clk 0 50
+VC0 code0 0 {vdd*bit(code,0)}
+VC1 code1 0 {vdd*bit(code,1)}
+VC2 code2 0 {vdd*bit(code,2)}
+VC3 code3 0 {vdd*bit(code,3)}
+VC4 code4 0 {vdd*bit(code,4)}
+VC5 code5 0 {vdd*bit(code,5)}
+VC6 code6 0 {vdd*bit(code,6)}
+VC7 code7 0 {vdd*sign}
+
+* Each driver's slave latch is held at its code through 1 kohm, because the op
+* would otherwise leave it metastable with the clock stopped.
+BM0A xmix.xdrv0.x1.xfm.sa 0 I=(v(xmix.xdrv0.x1.xfm.sa) - {vdd*(1-bit(code,0))})/1k
+BM0B xmix.xdrv0.x1.xfm.sb 0 I=(v(xmix.xdrv0.x1.xfm.sb) - {vdd*bit(code,0)})/1k
+BS0A xmix.xdrv0.x1.xfs.sa 0 I=(v(xmix.xdrv0.x1.xfs.sa) - {vdd*(1-sign)})/1k
+BS0B xmix.xdrv0.x1.xfs.sb 0 I=(v(xmix.xdrv0.x1.xfs.sb) - {vdd*sign})/1k
+BM1A xmix.xdrv1.x1.xfm.sa 0 I=(v(xmix.xdrv1.x1.xfm.sa) - {vdd*(1-bit(code,1))})/1k
+BM1B xmix.xdrv1.x1.xfm.sb 0 I=(v(xmix.xdrv1.x1.xfm.sb) - {vdd*bit(code,1)})/1k
+BS1A xmix.xdrv1.x1.xfs.sa 0 I=(v(xmix.xdrv1.x1.xfs.sa) - {vdd*(1-sign)})/1k
+BS1B xmix.xdrv1.x1.xfs.sb 0 I=(v(xmix.xdrv1.x1.xfs.sb) - {vdd*sign})/1k
+BM2A xmix.xdrv2.x1.xfm.sa 0 I=(v(xmix.xdrv2.x1.xfm.sa) - {vdd*(1-bit(code,2))})/1k
+BM2B xmix.xdrv2.x1.xfm.sb 0 I=(v(xmix.xdrv2.x1.xfm.sb) - {vdd*bit(code,2)})/1k
+BS2A xmix.xdrv2.x1.xfs.sa 0 I=(v(xmix.xdrv2.x1.xfs.sa) - {vdd*(1-sign)})/1k
+BS2B xmix.xdrv2.x1.xfs.sb 0 I=(v(xmix.xdrv2.x1.xfs.sb) - {vdd*sign})/1k
+BM3A xmix.xdrv3.x1.xfm.sa 0 I=(v(xmix.xdrv3.x1.xfm.sa) - {vdd*(1-bit(code,3))})/1k
+BM3B xmix.xdrv3.x1.xfm.sb 0 I=(v(xmix.xdrv3.x1.xfm.sb) - {vdd*bit(code,3)})/1k
+BS3A xmix.xdrv3.x1.xfs.sa 0 I=(v(xmix.xdrv3.x1.xfs.sa) - {vdd*(1-sign)})/1k
+BS3B xmix.xdrv3.x1.xfs.sb 0 I=(v(xmix.xdrv3.x1.xfs.sb) - {vdd*sign})/1k
+BM4A xmix.xdrv4.x1.xfm.sa 0 I=(v(xmix.xdrv4.x1.xfm.sa) - {vdd*(1-bit(code,4))})/1k
+BM4B xmix.xdrv4.x1.xfm.sb 0 I=(v(xmix.xdrv4.x1.xfm.sb) - {vdd*bit(code,4)})/1k
+BS4A xmix.xdrv4.x1.xfs.sa 0 I=(v(xmix.xdrv4.x1.xfs.sa) - {vdd*(1-sign)})/1k
+BS4B xmix.xdrv4.x1.xfs.sb 0 I=(v(xmix.xdrv4.x1.xfs.sb) - {vdd*sign})/1k
+BM5A xmix.xdrv5.x1.xfm.sa 0 I=(v(xmix.xdrv5.x1.xfm.sa) - {vdd*(1-bit(code,5))})/1k
+BM5B xmix.xdrv5.x1.xfm.sb 0 I=(v(xmix.xdrv5.x1.xfm.sb) - {vdd*bit(code,5)})/1k
+BS5A xmix.xdrv5.x1.xfs.sa 0 I=(v(xmix.xdrv5.x1.xfs.sa) - {vdd*(1-sign)})/1k
+BS5B xmix.xdrv5.x1.xfs.sb 0 I=(v(xmix.xdrv5.x1.xfs.sb) - {vdd*sign})/1k
+BM6A xmix.xdrv6.x1.xfm.sa 0 I=(v(xmix.xdrv6.x1.xfm.sa) - {vdd*(1-bit(code,6))})/1k
+BM6B xmix.xdrv6.x1.xfm.sb 0 I=(v(xmix.xdrv6.x1.xfm.sb) - {vdd*bit(code,6)})/1k
+BS6A xmix.xdrv6.x1.xfs.sa 0 I=(v(xmix.xdrv6.x1.xfs.sa) - {vdd*(1-sign)})/1k
+BS6B xmix.xdrv6.x1.xfs.sb 0 I=(v(xmix.xdrv6.x1.xfs.sb) - {vdd*sign})/1k
+
+XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
++ clk_nco vdda vssa vddd vssd mixer
+
+.control
+foreach sg 0 1
+  foreach cd 0 90 127 90
+    alterparam code = $cd
+    alterparam sign = $sg
+    reset
+    noise v(out_p, out_n) vrf lin 1 12.5meg 12.5meg 1
+    echo "static code $cd sign $sg total $&onoise_spectrum source $&onoise_rrf"
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,18 @@
+* Baseband load on each output and on the dump node
+.subckt load out_p out_n xd vref vssa
+
+* 1.3 kohm rppd, about 5 squares
+XRLP out_p vref vssa rppd w=2u l=9.8u
+XRLN out_n vref vssa rppd w=2u l=9.8u
+XRLD xd vref vssa rppd w=2u l=9.8u
+
+* 3 pF per side, pole near 40 MHz with Rl
+XCLP1 out_p vssa cap_cmim w=32u l=32u
+XCLP2 out_p vssa cap_cmim w=32u l=32u
+XCLN1 out_n vssa cap_cmim w=32u l=32u
+XCLN2 out_n vssa cap_cmim w=32u l=32u
+
+* the dump node gets the same RC, so its cascodes see what the outputs see
+XCLD1 xd vssa cap_cmim w=32u l=32u
+XCLD2 xd vssa cap_cmim w=32u l=32u
+.ends load

@@ -1,0 +1,29 @@
+* Unit slice: steered, cascoded inverter transconductor
+.subckt slice g out_p out_n xd en_p en_n en_d en_p_b en_n_b en_d_b vcn vcp vdda vssa
+
+* nmos gm device
+XMN gn g vssa vssa sg13_lv_nmos w=2u l=1.5u
+
+* nmos steering switches
+XSNP cnp en_p gn vssa sg13_lv_nmos w=2u l=0.13u
+XSNN cnn en_n gn vssa sg13_lv_nmos w=2u l=0.13u
+XSND cnd en_d gn vssa sg13_lv_nmos w=2u l=0.13u
+
+* nmos cascodes, one per destination
+XCNP out_p vcn cnp vssa sg13_lv_nmos w=8u l=0.4u
+XCNN out_n vcn cnn vssa sg13_lv_nmos w=8u l=0.4u
+XCND xd vcn cnd vssa sg13_lv_nmos w=8u l=0.4u
+
+* pmos gm device
+XMP gp g vdda vdda sg13_lv_pmos w=4u l=0.75u
+
+* pmos steering switches
+XSPP cpp en_p_b gp vdda sg13_lv_pmos w=4u l=0.13u
+XSPN cpn en_n_b gp vdda sg13_lv_pmos w=4u l=0.13u
+XSPD cpd en_d_b gp vdda sg13_lv_pmos w=4u l=0.13u
+
+* pmos cascodes, one per destination
+XCPP out_p vcp cpp vdda sg13_lv_pmos w=16u l=0.4u
+XCPN out_n vcp cpn vdda sg13_lv_pmos w=16u l=0.4u
+XCPD xd vcp cpd vdda sg13_lv_pmos w=16u l=0.4u
+.ends slice

@@ -1,0 +1,1 @@
+"""Measurements that the mixer-DAC benches take from ngspice results."""

@@ -1,0 +1,56 @@
+"""Conversion gain, harmonic rejection and supply power of the mixer."""
+
+import math
+
+import numpy as np
+
+from .spectrum import clip_window, tone_phasor
+
+LO_FREQUENCY = 125e6
+IF_FREQUENCY = 12.5e6
+RF_TONES = {1: 137.5e6, 3: 387.5e6, 5: 637.5e6}
+
+# One IF period, and 11, 31 and 51 periods of the three RF tones
+WINDOW = (20e-9, 100e-9)
+
+
+def gain_db(time, pin, output, rf_frequency, if_frequency=IF_FREQUENCY,
+            window=WINDOW):
+    """Gain from the pin tone at rf_frequency to the output at if_frequency.
+
+    output is the differential output, out_p - out_n.
+    """
+    pin_amplitude = abs(tone_phasor(time, pin, rf_frequency, *window))
+    output_amplitude = abs(tone_phasor(time, output, if_frequency, *window))
+    if pin_amplitude == 0:
+        raise ValueError(f"no pin signal at {rf_frequency:g} Hz")
+    if output_amplitude == 0:
+        raise ValueError(f"no output signal at {if_frequency:g} Hz")
+    return 20 * math.log10(output_amplitude / pin_amplitude)
+
+
+def rejection_db(wanted_gain_db, harmonic_gain_db):
+    """Harmonic rejection: gain of the 137.5 MHz tone over the harmonic tone."""
+    return wanted_gain_db - harmonic_gain_db
+
+
+def supply_power_mw(time, voltage, current, window=WINDOW):
+    """Mean power that one supply source delivers over the window, in mW.
+
+    current is the ngspice branch current of the source, which flows into
+    its positive terminal and so is negative while the source delivers.
+    voltage can be an array or a number.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.broadcast_to(np.asarray(voltage, dtype=float), time.shape)
+    points, volts = clip_window(time, voltage, *window)
+    _, amperes = clip_window(time, current, *window)
+
+    power = -volts * amperes
+    mean = np.sum((power[1:] + power[:-1]) * np.diff(points)) / 2
+    mean /= window[1] - window[0]
+    if mean < 0:
+        raise ValueError(
+            f"supply absorbs {-mean * 1e3:.4g} mW; the current must be the "
+            "source's own branch current")
+    return float(mean * 1e3)

@@ -1,0 +1,102 @@
+"""Readers for ngspice wrdata files and printed figures."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#:@-]*)\s*=\s*(\S+)\s*$")
+
+
+def _read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    text = path.read_text()
+    if not text.strip():
+        raise ValueError(f"{path}: file is empty")
+    return path, text
+
+
+def _number(token, where):
+    try:
+        value = float(token)
+    except ValueError:
+        raise ValueError(f"{where}: '{token}' is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: value is {token}")
+    return value
+
+
+def read_wrdata(path, names=None, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by lowercase vector name, the
+    scale column included. When names is given, the vectors after the
+    scale must be exactly those, in that order (case-insensitive, as in
+    ngspice).
+    """
+    path, text = _read_text(path)
+    lines = [line for line in text.splitlines() if line.strip()]
+
+    header = [name.lower() for name in lines[0].split()]
+    if header[0] != scale.lower():
+        raise ValueError(
+            f"{path}: header starts with '{lines[0].split()[0]}', expected "
+            f"'{scale}' (write with wr_vecnames and wr_singlescale set)")
+    if header.count(header[0]) > 1:
+        raise ValueError(
+            f"{path}: several '{header[0]}' columns (set wr_singlescale)")
+    if len(set(header)) != len(header):
+        raise ValueError(f"{path}: repeated vector names in the header")
+    if names is not None:
+        wanted = [name.lower() for name in names]
+        if header[1:] != wanted:
+            raise ValueError(
+                f"{path}: header vectors {header[1:]} do not match {wanted}")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: header but no data rows")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        where = f"{path} line {number}"
+        if len(tokens) != len(header):
+            raise ValueError(
+                f"{where}: {len(tokens)} columns, header has {len(header)}")
+        rows.append([_number(token, where) for token in tokens])
+
+    table = np.array(rows)
+    return {name: table[:, column].copy() for column, name in enumerate(header)}
+
+
+def read_figures(path, names=None):
+    """Collect 'name = number' lines of an ngspice log or stdout.
+
+    Lines with anything else after the '=' (such as ngspice's own
+    'TEMP = 27 and TNOM = 27') are skipped. A single token that is not
+    a finite number, a name printed twice, or one of names missing is
+    an error.
+    """
+    path, text = _read_text(path)
+    return parse_figures(text, names, source=str(path))
+
+
+def parse_figures(text, names=None, source="text"):
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, token = match.groups()
+        where = f"{source} line {number}"
+        value = _number(token, where)
+        if name in figures:
+            raise ValueError(f"{where}: '{name}' printed twice")
+        figures[name] = value
+
+    missing = [name for name in names or [] if name not in figures]
+    if missing:
+        raise ValueError(f"{source}: no figure for {', '.join(missing)}")
+    return figures

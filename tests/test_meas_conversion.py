@@ -1,0 +1,87 @@
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.conversion import (IF_FREQUENCY, RF_TONES, WINDOW, gain_db,
+                             rejection_db, supply_power_mw)
+from meas.ngspice_io import read_wrdata
+from meas.spectrum import tone_phasor
+
+CASES = Path(__file__).parent / "cases"
+
+
+def tone_run(rf_frequency, output_amplitude, seed):
+    """Pin tone of 10 mV and an output that settles at 15 ns."""
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0], np.cumsum(rng.uniform(5e-12, 25e-12, 8000))))
+    pin = 0.01 * np.cos(2 * math.pi * rf_frequency * time + 0.3)
+    output = (output_amplitude * np.cos(2 * math.pi * IF_FREQUENCY * time - 1.1)
+              + 0.0002 * np.cos(2 * math.pi * rf_frequency * time))
+    output = np.where(time < 15e-9, 0.2 * np.sin(3e8 * time), output)
+    return time, pin, output
+
+
+def test_known_ngspice_transient():
+    # 10 mV at the pin with 30 degrees of sine phase, 2 x 20 mV at 12.5 MHz
+    # across the outputs, and 1.2 V into 600 ohm.
+    data = read_wrdata(CASES / "tran_known.txt")
+    time = data["time"]
+    pin = tone_phasor(time, data["v(pin)"], RF_TONES[1], *WINDOW)
+    assert abs(pin) == pytest.approx(0.01, rel=1e-3)
+    assert math.degrees(cmath.phase(pin)) == pytest.approx(-60, abs=0.1)
+
+    output = data["v(out_p)"] - data["v(out_n)"]
+    gain = gain_db(time, data["v(pin)"], output, RF_TONES[1])
+    assert gain == pytest.approx(20 * math.log10(4), abs=0.01)
+
+    power = supply_power_mw(time, 1.2, data["i(vdda)"])
+    assert power == pytest.approx(2.4, rel=1e-6)
+
+
+def test_gain_uses_window_and_tone_bins():
+    time, pin, output = tone_run(RF_TONES[1], 0.04, seed=3)
+    assert gain_db(time, pin, output, RF_TONES[1]) \
+        == pytest.approx(20 * math.log10(4), abs=1e-3)
+
+
+def test_rejection_of_third_and_fifth():
+    gains = {order: gain_db(*tone_run(RF_TONES[order], amplitude, seed=order),
+                            RF_TONES[order])
+             for order, amplitude in ((1, 0.04), (3, 0.0004), (5, 0.0002))}
+    assert rejection_db(gains[1], gains[3]) == pytest.approx(40, abs=0.01)
+    assert rejection_db(gains[1], gains[5]) \
+        == pytest.approx(20 * math.log10(200), abs=0.01)
+    assert rejection_db(gains[3], gains[1]) == pytest.approx(-40, abs=0.01)
+
+
+def test_missing_signal_fails():
+    time, pin, output = tone_run(RF_TONES[1], 0.04, seed=4)
+    with pytest.raises(ValueError, match="no pin signal"):
+        gain_db(time, np.zeros_like(pin), output, RF_TONES[1])
+    with pytest.raises(ValueError, match="no output signal"):
+        gain_db(time, pin, np.zeros_like(output), RF_TONES[1])
+
+
+def test_short_run_fails():
+    time, pin, output = tone_run(RF_TONES[1], 0.04, seed=5)
+    keep = time < 90e-9
+    with pytest.raises(ValueError, match="outside the data"):
+        gain_db(time[keep], pin[keep], output[keep], RF_TONES[1])
+
+
+def test_power_over_window_only():
+    time = np.linspace(0, 110e-9, 5501)
+    current = -(2e-3 + 1e-3 * np.sin(2 * math.pi * IF_FREQUENCY * time))
+    current = np.where(time < 15e-9, -10e-3, current)
+    assert supply_power_mw(time, 1.2, current) == pytest.approx(2.4, rel=1e-6)
+    assert supply_power_mw(time, np.full(time.size, 1.08), current) \
+        == pytest.approx(2.16, rel=1e-6)
+
+
+def test_power_with_wrong_current_sign_fails():
+    time = np.linspace(0, 110e-9, 5501)
+    with pytest.raises(ValueError, match="absorbs"):
+        supply_power_mw(time, 1.2, np.full(time.size, 2e-3))
