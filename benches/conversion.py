@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Conversion bench: one whole-circuit transient per RF tone, gain, HRR and power."""
+import concurrent.futures
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -16,6 +18,7 @@ TONE_AMPLITUDE = 10e-3
 DECK = """* conversion, harmonic {harmonic} tone at {frequency:.6g} Hz
 .include {header}
 .include {netlist}
+.include {root}/cells/driver.sp
 .include {root}/cells/bank.sp
 .include {root}/cells/mixer.sp
 {harness}
@@ -23,16 +26,15 @@ DECK = """* conversion, harmonic {harmonic} tone at {frequency:.6g} Hz
 VRF rf_src 0 DC 0 SIN(0 {amplitude} {frequency})
 RRF rf_src rf_in 50
 
-.options method=gear reltol=1e-4 klu
+.options method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
-* ngspice cuts trtol to 1 for the nco's XSPICE devices, which triples the time points
+* ngspice cuts trtol to 1 for the nco's XSPICE devices, which doubles the time points
 * without changing a figure, so the default is kept
 set xtrtol=7
 save v(rf_in) v(out_p) v(out_n) i(vdda) i(vddd)
 tran 50p 100n
-rusage totcputime
 wrdata {data} v(rf_in) v(out_p) v(out_n) i(vdda) i(vddd)
 .endc
 .end
@@ -67,10 +69,20 @@ def main():
     if not vvp.is_file():
         raise FileNotFoundError(f"{vvp} is missing: run 'make cosim' first")
 
+    # the three tones are independent runs, one ngspice thread each
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(conversion.RF_TONES)) as pool:
+        jobs = {harmonic: pool.submit(run_tone, harmonic, frequency, rundir / f"h{harmonic}",
+                                      header, netlist)
+                for harmonic, frequency in conversion.RF_TONES.items()}
+        runs = {harmonic: job.result() for harmonic, job in jobs.items()}
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime) / len(runs)
+
     gains = {}
     power = None
     for harmonic, frequency in sorted(conversion.RF_TONES.items()):
-        waves = run_tone(harmonic, frequency, rundir / f"h{harmonic}", header, netlist)
+        waves = runs[harmonic]
         time = waves["time"]
         output = waves["v(out_p)"] - waves["v(out_n)"]
         gains[harmonic] = conversion.gain_db(time, waves["v(rf_in)"], output, frequency)
@@ -83,6 +95,7 @@ def main():
     print(f"hrr3_db = {conversion.rejection_db(gains[1], gains[3]):.4f}")
     print(f"hrr5_db = {conversion.rejection_db(gains[1], gains[5]):.4f}")
     print(f"power_mw = {power:.4f}")
+    print(f"tran_cpu_min = {cpu / 60:.2f}")
 
 
 if __name__ == "__main__":

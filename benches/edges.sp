@@ -1,23 +1,26 @@
 * slice-switch driver edges into the slice switch load
 
-* supplies through 0.5 ohm and 1 nH, with on-chip decoupling
+* supplies through 0.5 ohm and 1 nH, with the top level's damped decoupling on vddd
 Vddd_src vddd_pin 0 {vdd}
 Rddd vddd_pin vddd_l 0.5
 Lddd vddd_l vddd 1n
 Rssd 0 vssd_l 0.5
 Lssd vssd_l vssd 1n
-XCdec1 vddd vssd cap_cmim w=75u l=75u
-XCdec2 vddd vssd cap_cmim w=75u l=75u
+XDCD vddd dcd vssd rppd w=30u l=0.5u
+XCDD0 dcd vssd cap_cmim w=90u l=90u
+XCDD1 dcd vssd cap_cmim w=90u l=90u
+XCDD2 dcd vssd cap_cmim w=90u l=90u
+XCDD3 dcd vssd cap_cmim w=90u l=90u
 Vdda vdda 0 {vdd}
 
-* switch source and drain levels of the slice
+* switch source and drain levels in the slice
 Vsn vsn 0 0.15
 Vsp vsp 0 {vdd-0.15}
 
 * switch threshold probes, biased as the load
 Vprobe vprobe 0 {vdd/2}
-XPRN vsn vprobe vsn 0 sg13_lv_nmos w=0.5u l=0.13u
-XPRP vsp vprobe vsp vdda sg13_lv_pmos w=1u l=0.13u
+XPRN vsn vprobe vsn 0 sg13_lv_nmos w=2u l=0.13u
+XPRP vsp vprobe vsp vdda sg13_lv_pmos w=4u l=0.13u
 
 * clock from a 50 ohm source, 50% crossings at 1 ns, 2 ns, ...
 Vclk clk_src 0 pulse(0 {vdd} 0.975n 50p 50p 450p 1n)
@@ -90,7 +93,7 @@ Rs s_src s 1k
 
 * switch loads, one instance per slice switch
 .subckt swn1 g sd b
-XM sd g sd b sg13_lv_nmos w=0.5u l=0.13u
+XM sd g sd b sg13_lv_nmos w=2u l=0.13u
 .ends swn1
 .subckt swn2 g sd b
 X1 g sd b swn1
@@ -118,7 +121,7 @@ X2 g sd b swn32
 .ends swn64
 
 .subckt swp1 g sd b
-XM sd g sd b sg13_lv_pmos w=1u l=0.13u
+XM sd g sd b sg13_lv_pmos w=4u l=0.13u
 .ends swp1
 .subckt swp2 g sd b
 X1 g sd b swp1
@@ -145,7 +148,7 @@ X1 g sd b swp32
 X2 g sd b swp32
 .ends swp64
 
-* bit 0
+* drivers, loads and wire, 0.2 fF/um over 100 um plus 8 um per slice
 Xdrv0 m0 s clk en_p0 en_n0 en_d0 en_p_b0 en_n_b0 en_d_b0 vddd vssd driver_1
 XLen_p0 en_p0 vsn 0 swn1
 XLen_n0 en_n0 vsn 0 swn1
@@ -160,7 +163,6 @@ Cwire_en_p_b0 en_p_b0 0 21.6f
 Cwire_en_n_b0 en_n_b0 0 21.6f
 Cwire_en_d_b0 en_d_b0 0 21.6f
 
-* bit 1
 Xdrv1 m1 s clk en_p1 en_n1 en_d1 en_p_b1 en_n_b1 en_d_b1 vddd vssd driver_2
 XLen_p1 en_p1 vsn 0 swn2
 XLen_n1 en_n1 vsn 0 swn2
@@ -175,7 +177,6 @@ Cwire_en_p_b1 en_p_b1 0 23.2f
 Cwire_en_n_b1 en_n_b1 0 23.2f
 Cwire_en_d_b1 en_d_b1 0 23.2f
 
-* bit 2
 Xdrv2 m2 s clk en_p2 en_n2 en_d2 en_p_b2 en_n_b2 en_d_b2 vddd vssd driver_4
 XLen_p2 en_p2 vsn 0 swn4
 XLen_n2 en_n2 vsn 0 swn4
@@ -190,7 +191,6 @@ Cwire_en_p_b2 en_p_b2 0 26.4f
 Cwire_en_n_b2 en_n_b2 0 26.4f
 Cwire_en_d_b2 en_d_b2 0 26.4f
 
-* bit 3
 Xdrv3 m3 s clk en_p3 en_n3 en_d3 en_p_b3 en_n_b3 en_d_b3 vddd vssd driver_8
 XLen_p3 en_p3 vsn 0 swn8
 XLen_n3 en_n3 vsn 0 swn8
@@ -205,7 +205,6 @@ Cwire_en_p_b3 en_p_b3 0 32.8f
 Cwire_en_n_b3 en_n_b3 0 32.8f
 Cwire_en_d_b3 en_d_b3 0 32.8f
 
-* bit 4
 Xdrv4 m4 s clk en_p4 en_n4 en_d4 en_p_b4 en_n_b4 en_d_b4 vddd vssd driver_16
 XLen_p4 en_p4 vsn 0 swn16
 XLen_n4 en_n4 vsn 0 swn16
@@ -220,7 +219,6 @@ Cwire_en_p_b4 en_p_b4 0 45.6f
 Cwire_en_n_b4 en_n_b4 0 45.6f
 Cwire_en_d_b4 en_d_b4 0 45.6f
 
-* bit 5
 Xdrv5 m5 s clk en_p5 en_n5 en_d5 en_p_b5 en_n_b5 en_d_b5 vddd vssd driver_32
 XLen_p5 en_p5 vsn 0 swn32
 XLen_n5 en_n5 vsn 0 swn32
@@ -235,7 +233,6 @@ Cwire_en_p_b5 en_p_b5 0 71.2f
 Cwire_en_n_b5 en_n_b5 0 71.2f
 Cwire_en_d_b5 en_d_b5 0 71.2f
 
-* bit 6
 Xdrv6 m6 s clk en_p6 en_n6 en_d6 en_p_b6 en_n_b6 en_d_b6 vddd vssd driver_64
 XLen_p6 en_p6 vsn 0 swn64
 XLen_n6 en_n6 vsn 0 swn64
@@ -249,8 +246,6 @@ Cwire_en_d6 en_d6 0 122.4f
 Cwire_en_p_b6 en_p_b6 0 122.4f
 Cwire_en_n_b6 en_n_b6 0 122.4f
 Cwire_en_d_b6 en_d_b6 0 122.4f
-
-* wire per net, 0.2 fF/um over 100 um plus 8 um per slice
 
 .options method=gear reltol=1e-4
 .control

@@ -48,31 +48,45 @@ XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 * Without this the op leaves the slave latches metastable, and the step out of that state
 * kicks the AC-coupled gate, which then takes microseconds to recover. The 1 kohm pulls
 * act in the op only and let go at 10 ps.
-BI0mA xmix.xdrv0.x1.xfm.sa 0 I=(time < 10p) ? (v(xmix.xdrv0.x1.xfm.sa) - {vdd})/1k : 0
-BI0mB xmix.xdrv0.x1.xfm.sb 0 I=(time < 10p) ? v(xmix.xdrv0.x1.xfm.sb)/1k : 0
-BI0sA xmix.xdrv0.x1.xfs.sa 0 I=(time < 10p) ? (v(xmix.xdrv0.x1.xfs.sa) - {vdd})/1k : 0
-BI0sB xmix.xdrv0.x1.xfs.sb 0 I=(time < 10p) ? v(xmix.xdrv0.x1.xfs.sb)/1k : 0
-BI1mA xmix.xdrv1.x1.xfm.sa 0 I=(time < 10p) ? (v(xmix.xdrv1.x1.xfm.sa) - {vdd})/1k : 0
-BI1mB xmix.xdrv1.x1.xfm.sb 0 I=(time < 10p) ? v(xmix.xdrv1.x1.xfm.sb)/1k : 0
-BI1sA xmix.xdrv1.x1.xfs.sa 0 I=(time < 10p) ? (v(xmix.xdrv1.x1.xfs.sa) - {vdd})/1k : 0
-BI1sB xmix.xdrv1.x1.xfs.sb 0 I=(time < 10p) ? v(xmix.xdrv1.x1.xfs.sb)/1k : 0
-BI2mA xmix.xdrv2.x1.xfm.sa 0 I=(time < 10p) ? (v(xmix.xdrv2.x1.xfm.sa) - {vdd})/1k : 0
-BI2mB xmix.xdrv2.x1.xfm.sb 0 I=(time < 10p) ? v(xmix.xdrv2.x1.xfm.sb)/1k : 0
-BI2sA xmix.xdrv2.x1.xfs.sa 0 I=(time < 10p) ? (v(xmix.xdrv2.x1.xfs.sa) - {vdd})/1k : 0
-BI2sB xmix.xdrv2.x1.xfs.sb 0 I=(time < 10p) ? v(xmix.xdrv2.x1.xfs.sb)/1k : 0
-BI3mA xmix.xdrv3.x1.xfm.sa 0 I=(time < 10p) ? (v(xmix.xdrv3.x1.xfm.sa) - {vdd})/1k : 0
-BI3mB xmix.xdrv3.x1.xfm.sb 0 I=(time < 10p) ? v(xmix.xdrv3.x1.xfm.sb)/1k : 0
-BI3sA xmix.xdrv3.x1.xfs.sa 0 I=(time < 10p) ? (v(xmix.xdrv3.x1.xfs.sa) - {vdd})/1k : 0
-BI3sB xmix.xdrv3.x1.xfs.sb 0 I=(time < 10p) ? v(xmix.xdrv3.x1.xfs.sb)/1k : 0
-BI4mA xmix.xdrv4.x1.xfm.sa 0 I=(time < 10p) ? (v(xmix.xdrv4.x1.xfm.sa) - {vdd})/1k : 0
-BI4mB xmix.xdrv4.x1.xfm.sb 0 I=(time < 10p) ? v(xmix.xdrv4.x1.xfm.sb)/1k : 0
-BI4sA xmix.xdrv4.x1.xfs.sa 0 I=(time < 10p) ? (v(xmix.xdrv4.x1.xfs.sa) - {vdd})/1k : 0
-BI4sB xmix.xdrv4.x1.xfs.sb 0 I=(time < 10p) ? v(xmix.xdrv4.x1.xfs.sb)/1k : 0
-BI5mA xmix.xdrv5.x1.xfm.sa 0 I=(time < 10p) ? (v(xmix.xdrv5.x1.xfm.sa) - {vdd})/1k : 0
-BI5mB xmix.xdrv5.x1.xfm.sb 0 I=(time < 10p) ? v(xmix.xdrv5.x1.xfm.sb)/1k : 0
-BI5sA xmix.xdrv5.x1.xfs.sa 0 I=(time < 10p) ? (v(xmix.xdrv5.x1.xfs.sa) - {vdd})/1k : 0
-BI5sB xmix.xdrv5.x1.xfs.sb 0 I=(time < 10p) ? v(xmix.xdrv5.x1.xfs.sb)/1k : 0
-BI6mA xmix.xdrv6.x1.xfm.sa 0 I=(time < 10p) ? (v(xmix.xdrv6.x1.xfm.sa) - {vdd})/1k : 0
-BI6mB xmix.xdrv6.x1.xfm.sb 0 I=(time < 10p) ? v(xmix.xdrv6.x1.xfm.sb)/1k : 0
-BI6sA xmix.xdrv6.x1.xfs.sa 0 I=(time < 10p) ? (v(xmix.xdrv6.x1.xfs.sa) - {vdd})/1k : 0
-BI6sB xmix.xdrv6.x1.xfs.sb 0 I=(time < 10p) ? v(xmix.xdrv6.x1.xfs.sb)/1k : 0
+BI0pA xmix.xdrv0.x1.xfp.sa 0 I=(time < 10p) ? (v(xmix.xdrv0.x1.xfp.sa) - {vdd})/1k : 0
+BI0pB xmix.xdrv0.x1.xfp.sb 0 I=(time < 10p) ? v(xmix.xdrv0.x1.xfp.sb)/1k : 0
+BI0nA xmix.xdrv0.x1.xfn.sa 0 I=(time < 10p) ? (v(xmix.xdrv0.x1.xfn.sa) - {vdd})/1k : 0
+BI0nB xmix.xdrv0.x1.xfn.sb 0 I=(time < 10p) ? v(xmix.xdrv0.x1.xfn.sb)/1k : 0
+BI0dA xmix.xdrv0.x1.xfd.sa 0 I=(time < 10p) ? v(xmix.xdrv0.x1.xfd.sa)/1k : 0
+BI0dB xmix.xdrv0.x1.xfd.sb 0 I=(time < 10p) ? (v(xmix.xdrv0.x1.xfd.sb) - {vdd})/1k : 0
+BI1pA xmix.xdrv1.x1.xfp.sa 0 I=(time < 10p) ? (v(xmix.xdrv1.x1.xfp.sa) - {vdd})/1k : 0
+BI1pB xmix.xdrv1.x1.xfp.sb 0 I=(time < 10p) ? v(xmix.xdrv1.x1.xfp.sb)/1k : 0
+BI1nA xmix.xdrv1.x1.xfn.sa 0 I=(time < 10p) ? (v(xmix.xdrv1.x1.xfn.sa) - {vdd})/1k : 0
+BI1nB xmix.xdrv1.x1.xfn.sb 0 I=(time < 10p) ? v(xmix.xdrv1.x1.xfn.sb)/1k : 0
+BI1dA xmix.xdrv1.x1.xfd.sa 0 I=(time < 10p) ? v(xmix.xdrv1.x1.xfd.sa)/1k : 0
+BI1dB xmix.xdrv1.x1.xfd.sb 0 I=(time < 10p) ? (v(xmix.xdrv1.x1.xfd.sb) - {vdd})/1k : 0
+BI2pA xmix.xdrv2.x1.xfp.sa 0 I=(time < 10p) ? (v(xmix.xdrv2.x1.xfp.sa) - {vdd})/1k : 0
+BI2pB xmix.xdrv2.x1.xfp.sb 0 I=(time < 10p) ? v(xmix.xdrv2.x1.xfp.sb)/1k : 0
+BI2nA xmix.xdrv2.x1.xfn.sa 0 I=(time < 10p) ? (v(xmix.xdrv2.x1.xfn.sa) - {vdd})/1k : 0
+BI2nB xmix.xdrv2.x1.xfn.sb 0 I=(time < 10p) ? v(xmix.xdrv2.x1.xfn.sb)/1k : 0
+BI2dA xmix.xdrv2.x1.xfd.sa 0 I=(time < 10p) ? v(xmix.xdrv2.x1.xfd.sa)/1k : 0
+BI2dB xmix.xdrv2.x1.xfd.sb 0 I=(time < 10p) ? (v(xmix.xdrv2.x1.xfd.sb) - {vdd})/1k : 0
+BI3pA xmix.xdrv3.x1.xfp.sa 0 I=(time < 10p) ? (v(xmix.xdrv3.x1.xfp.sa) - {vdd})/1k : 0
+BI3pB xmix.xdrv3.x1.xfp.sb 0 I=(time < 10p) ? v(xmix.xdrv3.x1.xfp.sb)/1k : 0
+BI3nA xmix.xdrv3.x1.xfn.sa 0 I=(time < 10p) ? (v(xmix.xdrv3.x1.xfn.sa) - {vdd})/1k : 0
+BI3nB xmix.xdrv3.x1.xfn.sb 0 I=(time < 10p) ? v(xmix.xdrv3.x1.xfn.sb)/1k : 0
+BI3dA xmix.xdrv3.x1.xfd.sa 0 I=(time < 10p) ? v(xmix.xdrv3.x1.xfd.sa)/1k : 0
+BI3dB xmix.xdrv3.x1.xfd.sb 0 I=(time < 10p) ? (v(xmix.xdrv3.x1.xfd.sb) - {vdd})/1k : 0
+BI4pA xmix.xdrv4.x1.xfp.sa 0 I=(time < 10p) ? (v(xmix.xdrv4.x1.xfp.sa) - {vdd})/1k : 0
+BI4pB xmix.xdrv4.x1.xfp.sb 0 I=(time < 10p) ? v(xmix.xdrv4.x1.xfp.sb)/1k : 0
+BI4nA xmix.xdrv4.x1.xfn.sa 0 I=(time < 10p) ? (v(xmix.xdrv4.x1.xfn.sa) - {vdd})/1k : 0
+BI4nB xmix.xdrv4.x1.xfn.sb 0 I=(time < 10p) ? v(xmix.xdrv4.x1.xfn.sb)/1k : 0
+BI4dA xmix.xdrv4.x1.xfd.sa 0 I=(time < 10p) ? v(xmix.xdrv4.x1.xfd.sa)/1k : 0
+BI4dB xmix.xdrv4.x1.xfd.sb 0 I=(time < 10p) ? (v(xmix.xdrv4.x1.xfd.sb) - {vdd})/1k : 0
+BI5pA xmix.xdrv5.x1.xfp.sa 0 I=(time < 10p) ? (v(xmix.xdrv5.x1.xfp.sa) - {vdd})/1k : 0
+BI5pB xmix.xdrv5.x1.xfp.sb 0 I=(time < 10p) ? v(xmix.xdrv5.x1.xfp.sb)/1k : 0
+BI5nA xmix.xdrv5.x1.xfn.sa 0 I=(time < 10p) ? (v(xmix.xdrv5.x1.xfn.sa) - {vdd})/1k : 0
+BI5nB xmix.xdrv5.x1.xfn.sb 0 I=(time < 10p) ? v(xmix.xdrv5.x1.xfn.sb)/1k : 0
+BI5dA xmix.xdrv5.x1.xfd.sa 0 I=(time < 10p) ? v(xmix.xdrv5.x1.xfd.sa)/1k : 0
+BI5dB xmix.xdrv5.x1.xfd.sb 0 I=(time < 10p) ? (v(xmix.xdrv5.x1.xfd.sb) - {vdd})/1k : 0
+BI6pA xmix.xdrv6.x1.xfp.sa 0 I=(time < 10p) ? (v(xmix.xdrv6.x1.xfp.sa) - {vdd})/1k : 0
+BI6pB xmix.xdrv6.x1.xfp.sb 0 I=(time < 10p) ? v(xmix.xdrv6.x1.xfp.sb)/1k : 0
+BI6nA xmix.xdrv6.x1.xfn.sa 0 I=(time < 10p) ? (v(xmix.xdrv6.x1.xfn.sa) - {vdd})/1k : 0
+BI6nB xmix.xdrv6.x1.xfn.sb 0 I=(time < 10p) ? v(xmix.xdrv6.x1.xfn.sb)/1k : 0
+BI6dA xmix.xdrv6.x1.xfd.sa 0 I=(time < 10p) ? v(xmix.xdrv6.x1.xfd.sa)/1k : 0
+BI6dB xmix.xdrv6.x1.xfd.sb 0 I=(time < 10p) ? (v(xmix.xdrv6.x1.xfd.sb) - {vdd})/1k : 0

@@ -36,34 +36,48 @@ VC7 code7 0 {vdd*sign}
 
 * Each driver's slave latch is held at its code through 1 kohm, because the op
 * would otherwise leave it metastable with the clock stopped.
-BM0A xmix.xdrv0.x1.xfm.sa 0 I=(v(xmix.xdrv0.x1.xfm.sa) - {vdd*(1-bit(code,0))})/1k
-BM0B xmix.xdrv0.x1.xfm.sb 0 I=(v(xmix.xdrv0.x1.xfm.sb) - {vdd*bit(code,0)})/1k
-BS0A xmix.xdrv0.x1.xfs.sa 0 I=(v(xmix.xdrv0.x1.xfs.sa) - {vdd*(1-sign)})/1k
-BS0B xmix.xdrv0.x1.xfs.sb 0 I=(v(xmix.xdrv0.x1.xfs.sb) - {vdd*sign})/1k
-BM1A xmix.xdrv1.x1.xfm.sa 0 I=(v(xmix.xdrv1.x1.xfm.sa) - {vdd*(1-bit(code,1))})/1k
-BM1B xmix.xdrv1.x1.xfm.sb 0 I=(v(xmix.xdrv1.x1.xfm.sb) - {vdd*bit(code,1)})/1k
-BS1A xmix.xdrv1.x1.xfs.sa 0 I=(v(xmix.xdrv1.x1.xfs.sa) - {vdd*(1-sign)})/1k
-BS1B xmix.xdrv1.x1.xfs.sb 0 I=(v(xmix.xdrv1.x1.xfs.sb) - {vdd*sign})/1k
-BM2A xmix.xdrv2.x1.xfm.sa 0 I=(v(xmix.xdrv2.x1.xfm.sa) - {vdd*(1-bit(code,2))})/1k
-BM2B xmix.xdrv2.x1.xfm.sb 0 I=(v(xmix.xdrv2.x1.xfm.sb) - {vdd*bit(code,2)})/1k
-BS2A xmix.xdrv2.x1.xfs.sa 0 I=(v(xmix.xdrv2.x1.xfs.sa) - {vdd*(1-sign)})/1k
-BS2B xmix.xdrv2.x1.xfs.sb 0 I=(v(xmix.xdrv2.x1.xfs.sb) - {vdd*sign})/1k
-BM3A xmix.xdrv3.x1.xfm.sa 0 I=(v(xmix.xdrv3.x1.xfm.sa) - {vdd*(1-bit(code,3))})/1k
-BM3B xmix.xdrv3.x1.xfm.sb 0 I=(v(xmix.xdrv3.x1.xfm.sb) - {vdd*bit(code,3)})/1k
-BS3A xmix.xdrv3.x1.xfs.sa 0 I=(v(xmix.xdrv3.x1.xfs.sa) - {vdd*(1-sign)})/1k
-BS3B xmix.xdrv3.x1.xfs.sb 0 I=(v(xmix.xdrv3.x1.xfs.sb) - {vdd*sign})/1k
-BM4A xmix.xdrv4.x1.xfm.sa 0 I=(v(xmix.xdrv4.x1.xfm.sa) - {vdd*(1-bit(code,4))})/1k
-BM4B xmix.xdrv4.x1.xfm.sb 0 I=(v(xmix.xdrv4.x1.xfm.sb) - {vdd*bit(code,4)})/1k
-BS4A xmix.xdrv4.x1.xfs.sa 0 I=(v(xmix.xdrv4.x1.xfs.sa) - {vdd*(1-sign)})/1k
-BS4B xmix.xdrv4.x1.xfs.sb 0 I=(v(xmix.xdrv4.x1.xfs.sb) - {vdd*sign})/1k
-BM5A xmix.xdrv5.x1.xfm.sa 0 I=(v(xmix.xdrv5.x1.xfm.sa) - {vdd*(1-bit(code,5))})/1k
-BM5B xmix.xdrv5.x1.xfm.sb 0 I=(v(xmix.xdrv5.x1.xfm.sb) - {vdd*bit(code,5)})/1k
-BS5A xmix.xdrv5.x1.xfs.sa 0 I=(v(xmix.xdrv5.x1.xfs.sa) - {vdd*(1-sign)})/1k
-BS5B xmix.xdrv5.x1.xfs.sb 0 I=(v(xmix.xdrv5.x1.xfs.sb) - {vdd*sign})/1k
-BM6A xmix.xdrv6.x1.xfm.sa 0 I=(v(xmix.xdrv6.x1.xfm.sa) - {vdd*(1-bit(code,6))})/1k
-BM6B xmix.xdrv6.x1.xfm.sb 0 I=(v(xmix.xdrv6.x1.xfm.sb) - {vdd*bit(code,6)})/1k
-BS6A xmix.xdrv6.x1.xfs.sa 0 I=(v(xmix.xdrv6.x1.xfs.sa) - {vdd*(1-sign)})/1k
-BS6B xmix.xdrv6.x1.xfs.sb 0 I=(v(xmix.xdrv6.x1.xfs.sb) - {vdd*sign})/1k
+BH0pA xmix.xdrv0.x1.xfp.sa 0 I=(v(xmix.xdrv0.x1.xfp.sa) - {vdd*(1-bit(code,0)*(1-sign))})/1k
+BH0pB xmix.xdrv0.x1.xfp.sb 0 I=(v(xmix.xdrv0.x1.xfp.sb) - {vdd*bit(code,0)*(1-sign)})/1k
+BH0nA xmix.xdrv0.x1.xfn.sa 0 I=(v(xmix.xdrv0.x1.xfn.sa) - {vdd*(1-bit(code,0)*sign)})/1k
+BH0nB xmix.xdrv0.x1.xfn.sb 0 I=(v(xmix.xdrv0.x1.xfn.sb) - {vdd*bit(code,0)*sign})/1k
+BH0dA xmix.xdrv0.x1.xfd.sa 0 I=(v(xmix.xdrv0.x1.xfd.sa) - {vdd*(1-(1-bit(code,0)))})/1k
+BH0dB xmix.xdrv0.x1.xfd.sb 0 I=(v(xmix.xdrv0.x1.xfd.sb) - {vdd*(1-bit(code,0))})/1k
+BH1pA xmix.xdrv1.x1.xfp.sa 0 I=(v(xmix.xdrv1.x1.xfp.sa) - {vdd*(1-bit(code,1)*(1-sign))})/1k
+BH1pB xmix.xdrv1.x1.xfp.sb 0 I=(v(xmix.xdrv1.x1.xfp.sb) - {vdd*bit(code,1)*(1-sign)})/1k
+BH1nA xmix.xdrv1.x1.xfn.sa 0 I=(v(xmix.xdrv1.x1.xfn.sa) - {vdd*(1-bit(code,1)*sign)})/1k
+BH1nB xmix.xdrv1.x1.xfn.sb 0 I=(v(xmix.xdrv1.x1.xfn.sb) - {vdd*bit(code,1)*sign})/1k
+BH1dA xmix.xdrv1.x1.xfd.sa 0 I=(v(xmix.xdrv1.x1.xfd.sa) - {vdd*(1-(1-bit(code,1)))})/1k
+BH1dB xmix.xdrv1.x1.xfd.sb 0 I=(v(xmix.xdrv1.x1.xfd.sb) - {vdd*(1-bit(code,1))})/1k
+BH2pA xmix.xdrv2.x1.xfp.sa 0 I=(v(xmix.xdrv2.x1.xfp.sa) - {vdd*(1-bit(code,2)*(1-sign))})/1k
+BH2pB xmix.xdrv2.x1.xfp.sb 0 I=(v(xmix.xdrv2.x1.xfp.sb) - {vdd*bit(code,2)*(1-sign)})/1k
+BH2nA xmix.xdrv2.x1.xfn.sa 0 I=(v(xmix.xdrv2.x1.xfn.sa) - {vdd*(1-bit(code,2)*sign)})/1k
+BH2nB xmix.xdrv2.x1.xfn.sb 0 I=(v(xmix.xdrv2.x1.xfn.sb) - {vdd*bit(code,2)*sign})/1k
+BH2dA xmix.xdrv2.x1.xfd.sa 0 I=(v(xmix.xdrv2.x1.xfd.sa) - {vdd*(1-(1-bit(code,2)))})/1k
+BH2dB xmix.xdrv2.x1.xfd.sb 0 I=(v(xmix.xdrv2.x1.xfd.sb) - {vdd*(1-bit(code,2))})/1k
+BH3pA xmix.xdrv3.x1.xfp.sa 0 I=(v(xmix.xdrv3.x1.xfp.sa) - {vdd*(1-bit(code,3)*(1-sign))})/1k
+BH3pB xmix.xdrv3.x1.xfp.sb 0 I=(v(xmix.xdrv3.x1.xfp.sb) - {vdd*bit(code,3)*(1-sign)})/1k
+BH3nA xmix.xdrv3.x1.xfn.sa 0 I=(v(xmix.xdrv3.x1.xfn.sa) - {vdd*(1-bit(code,3)*sign)})/1k
+BH3nB xmix.xdrv3.x1.xfn.sb 0 I=(v(xmix.xdrv3.x1.xfn.sb) - {vdd*bit(code,3)*sign})/1k
+BH3dA xmix.xdrv3.x1.xfd.sa 0 I=(v(xmix.xdrv3.x1.xfd.sa) - {vdd*(1-(1-bit(code,3)))})/1k
+BH3dB xmix.xdrv3.x1.xfd.sb 0 I=(v(xmix.xdrv3.x1.xfd.sb) - {vdd*(1-bit(code,3))})/1k
+BH4pA xmix.xdrv4.x1.xfp.sa 0 I=(v(xmix.xdrv4.x1.xfp.sa) - {vdd*(1-bit(code,4)*(1-sign))})/1k
+BH4pB xmix.xdrv4.x1.xfp.sb 0 I=(v(xmix.xdrv4.x1.xfp.sb) - {vdd*bit(code,4)*(1-sign)})/1k
+BH4nA xmix.xdrv4.x1.xfn.sa 0 I=(v(xmix.xdrv4.x1.xfn.sa) - {vdd*(1-bit(code,4)*sign)})/1k
+BH4nB xmix.xdrv4.x1.xfn.sb 0 I=(v(xmix.xdrv4.x1.xfn.sb) - {vdd*bit(code,4)*sign})/1k
+BH4dA xmix.xdrv4.x1.xfd.sa 0 I=(v(xmix.xdrv4.x1.xfd.sa) - {vdd*(1-(1-bit(code,4)))})/1k
+BH4dB xmix.xdrv4.x1.xfd.sb 0 I=(v(xmix.xdrv4.x1.xfd.sb) - {vdd*(1-bit(code,4))})/1k
+BH5pA xmix.xdrv5.x1.xfp.sa 0 I=(v(xmix.xdrv5.x1.xfp.sa) - {vdd*(1-bit(code,5)*(1-sign))})/1k
+BH5pB xmix.xdrv5.x1.xfp.sb 0 I=(v(xmix.xdrv5.x1.xfp.sb) - {vdd*bit(code,5)*(1-sign)})/1k
+BH5nA xmix.xdrv5.x1.xfn.sa 0 I=(v(xmix.xdrv5.x1.xfn.sa) - {vdd*(1-bit(code,5)*sign)})/1k
+BH5nB xmix.xdrv5.x1.xfn.sb 0 I=(v(xmix.xdrv5.x1.xfn.sb) - {vdd*bit(code,5)*sign})/1k
+BH5dA xmix.xdrv5.x1.xfd.sa 0 I=(v(xmix.xdrv5.x1.xfd.sa) - {vdd*(1-(1-bit(code,5)))})/1k
+BH5dB xmix.xdrv5.x1.xfd.sb 0 I=(v(xmix.xdrv5.x1.xfd.sb) - {vdd*(1-bit(code,5))})/1k
+BH6pA xmix.xdrv6.x1.xfp.sa 0 I=(v(xmix.xdrv6.x1.xfp.sa) - {vdd*(1-bit(code,6)*(1-sign))})/1k
+BH6pB xmix.xdrv6.x1.xfp.sb 0 I=(v(xmix.xdrv6.x1.xfp.sb) - {vdd*bit(code,6)*(1-sign)})/1k
+BH6nA xmix.xdrv6.x1.xfn.sa 0 I=(v(xmix.xdrv6.x1.xfn.sa) - {vdd*(1-bit(code,6)*sign)})/1k
+BH6nB xmix.xdrv6.x1.xfn.sb 0 I=(v(xmix.xdrv6.x1.xfn.sb) - {vdd*bit(code,6)*sign})/1k
+BH6dA xmix.xdrv6.x1.xfd.sa 0 I=(v(xmix.xdrv6.x1.xfd.sa) - {vdd*(1-(1-bit(code,6)))})/1k
+BH6dB xmix.xdrv6.x1.xfd.sb 0 I=(v(xmix.xdrv6.x1.xfd.sb) - {vdd*(1-bit(code,6))})/1k
 
 XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 + clk_nco vdda vssa vddd vssd mixer

@@ -35,6 +35,52 @@ RC7 code7 0 1k
 XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 + clk_nco vdda vssa vddd vssd mixer
 
+* With no clock the driver flops would power up anywhere. Each slave latch is held at the
+* reset state (code 0, every slice to xd) through 1 kohm, in the live op and the ramp alike,
+* so both draw the same supply current.
+BH0pA xmix.xdrv0.x1.xfp.sa 0 I=(v(xmix.xdrv0.x1.xfp.sa) - v(vddd))/1k
+BH0pB xmix.xdrv0.x1.xfp.sb 0 I=v(xmix.xdrv0.x1.xfp.sb)/1k
+BH0nA xmix.xdrv0.x1.xfn.sa 0 I=(v(xmix.xdrv0.x1.xfn.sa) - v(vddd))/1k
+BH0nB xmix.xdrv0.x1.xfn.sb 0 I=v(xmix.xdrv0.x1.xfn.sb)/1k
+BH0dA xmix.xdrv0.x1.xfd.sa 0 I=v(xmix.xdrv0.x1.xfd.sa)/1k
+BH0dB xmix.xdrv0.x1.xfd.sb 0 I=(v(xmix.xdrv0.x1.xfd.sb) - v(vddd))/1k
+BH1pA xmix.xdrv1.x1.xfp.sa 0 I=(v(xmix.xdrv1.x1.xfp.sa) - v(vddd))/1k
+BH1pB xmix.xdrv1.x1.xfp.sb 0 I=v(xmix.xdrv1.x1.xfp.sb)/1k
+BH1nA xmix.xdrv1.x1.xfn.sa 0 I=(v(xmix.xdrv1.x1.xfn.sa) - v(vddd))/1k
+BH1nB xmix.xdrv1.x1.xfn.sb 0 I=v(xmix.xdrv1.x1.xfn.sb)/1k
+BH1dA xmix.xdrv1.x1.xfd.sa 0 I=v(xmix.xdrv1.x1.xfd.sa)/1k
+BH1dB xmix.xdrv1.x1.xfd.sb 0 I=(v(xmix.xdrv1.x1.xfd.sb) - v(vddd))/1k
+BH2pA xmix.xdrv2.x1.xfp.sa 0 I=(v(xmix.xdrv2.x1.xfp.sa) - v(vddd))/1k
+BH2pB xmix.xdrv2.x1.xfp.sb 0 I=v(xmix.xdrv2.x1.xfp.sb)/1k
+BH2nA xmix.xdrv2.x1.xfn.sa 0 I=(v(xmix.xdrv2.x1.xfn.sa) - v(vddd))/1k
+BH2nB xmix.xdrv2.x1.xfn.sb 0 I=v(xmix.xdrv2.x1.xfn.sb)/1k
+BH2dA xmix.xdrv2.x1.xfd.sa 0 I=v(xmix.xdrv2.x1.xfd.sa)/1k
+BH2dB xmix.xdrv2.x1.xfd.sb 0 I=(v(xmix.xdrv2.x1.xfd.sb) - v(vddd))/1k
+BH3pA xmix.xdrv3.x1.xfp.sa 0 I=(v(xmix.xdrv3.x1.xfp.sa) - v(vddd))/1k
+BH3pB xmix.xdrv3.x1.xfp.sb 0 I=v(xmix.xdrv3.x1.xfp.sb)/1k
+BH3nA xmix.xdrv3.x1.xfn.sa 0 I=(v(xmix.xdrv3.x1.xfn.sa) - v(vddd))/1k
+BH3nB xmix.xdrv3.x1.xfn.sb 0 I=v(xmix.xdrv3.x1.xfn.sb)/1k
+BH3dA xmix.xdrv3.x1.xfd.sa 0 I=v(xmix.xdrv3.x1.xfd.sa)/1k
+BH3dB xmix.xdrv3.x1.xfd.sb 0 I=(v(xmix.xdrv3.x1.xfd.sb) - v(vddd))/1k
+BH4pA xmix.xdrv4.x1.xfp.sa 0 I=(v(xmix.xdrv4.x1.xfp.sa) - v(vddd))/1k
+BH4pB xmix.xdrv4.x1.xfp.sb 0 I=v(xmix.xdrv4.x1.xfp.sb)/1k
+BH4nA xmix.xdrv4.x1.xfn.sa 0 I=(v(xmix.xdrv4.x1.xfn.sa) - v(vddd))/1k
+BH4nB xmix.xdrv4.x1.xfn.sb 0 I=v(xmix.xdrv4.x1.xfn.sb)/1k
+BH4dA xmix.xdrv4.x1.xfd.sa 0 I=v(xmix.xdrv4.x1.xfd.sa)/1k
+BH4dB xmix.xdrv4.x1.xfd.sb 0 I=(v(xmix.xdrv4.x1.xfd.sb) - v(vddd))/1k
+BH5pA xmix.xdrv5.x1.xfp.sa 0 I=(v(xmix.xdrv5.x1.xfp.sa) - v(vddd))/1k
+BH5pB xmix.xdrv5.x1.xfp.sb 0 I=v(xmix.xdrv5.x1.xfp.sb)/1k
+BH5nA xmix.xdrv5.x1.xfn.sa 0 I=(v(xmix.xdrv5.x1.xfn.sa) - v(vddd))/1k
+BH5nB xmix.xdrv5.x1.xfn.sb 0 I=v(xmix.xdrv5.x1.xfn.sb)/1k
+BH5dA xmix.xdrv5.x1.xfd.sa 0 I=v(xmix.xdrv5.x1.xfd.sa)/1k
+BH5dB xmix.xdrv5.x1.xfd.sb 0 I=(v(xmix.xdrv5.x1.xfd.sb) - v(vddd))/1k
+BH6pA xmix.xdrv6.x1.xfp.sa 0 I=(v(xmix.xdrv6.x1.xfp.sa) - v(vddd))/1k
+BH6pB xmix.xdrv6.x1.xfp.sb 0 I=v(xmix.xdrv6.x1.xfp.sb)/1k
+BH6nA xmix.xdrv6.x1.xfn.sa 0 I=(v(xmix.xdrv6.x1.xfn.sa) - v(vddd))/1k
+BH6nB xmix.xdrv6.x1.xfn.sb 0 I=v(xmix.xdrv6.x1.xfn.sb)/1k
+BH6dA xmix.xdrv6.x1.xfd.sa 0 I=v(xmix.xdrv6.x1.xfd.sa)/1k
+BH6dB xmix.xdrv6.x1.xfd.sb 0 I=(v(xmix.xdrv6.x1.xfd.sb) - v(vddd))/1k
+
 .options method=gear reltol=1e-4
 .control
 * live operating point first, with every supply at its full value

@@ -57,8 +57,8 @@ XPA2 x2 a vddd vddd sg13_lv_pmos w={wp} l=0.13u
 
 * inverter of total width w, pmos twice the nmos
 .subckt inv a y vddd vssd w=1.5u
-XN y a vssd vssd sg13_lv_nmos w={w/3} l=0.13u ng={floor(w/6u)+1}
-XP y a vddd vddd sg13_lv_pmos w={2*w/3} l=0.13u ng={floor(w/6u)+1}
+XN y a vssd vssd sg13_lv_nmos w={w/3} l=0.13u ng={max(1, ceil(w/1.2u))}
+XP y a vddd vddd sg13_lv_pmos w={2*w/3} l=0.13u ng={max(1, ceil(w/1.2u))}
 .ends inv
 
 * decode output to switch-gate net
@@ -71,42 +71,37 @@ XP y a vddd vddd sg13_lv_pmos w={2*w/3} l=0.13u ng={floor(w/6u)+1}
 .param wfirst={wfinal/4.5}
 XI1 a b vddd vssd inv w={wfirst}
 XI2 b y vddd vssd inv w={wfinal}
-XPAD a spare vddd vssd inv w={7.45u-wfirst}
+XPAD a spare vddd vssd inv w={18u-wfirst}
 .ends chain
 
 .subckt driver_core m s clk en_p en_n en_d en_p_b en_n_b en_d_b vddd vssd n=1
 * load per net, 0.2 fF/um of wire over 100 um plus 8 um per slice, and the gate charge
-* of n switches (0.80 fF nmos, 1.34 fF pmos at typical)
+* of n switches (2.95 fF for the 2 um nmos, 5.0 fF for the 4 um pmos, gate charge over vdd at typical)
 .param cwire={0.2e-15*(100+8*n)}
-.param cnmos={cwire+0.80e-15*n}
-.param cpmos={cwire+1.34e-15*n}
+.param cnmos={cwire+2.95e-15*n}
+.param cpmos={cwire+5.0e-15*n}
 
-* retiming
-XFM m clk mq mqb vddd vssd flop
-XFS s clk sq sqb vddd vssd flop
+* decode ahead of the retiming
+* Each of the six outputs then leaves its own flop on the clock edge, so no output edge
+* depends on which of the magnitude and sign inputs changed with it.
+XIM m mb vddd vssd inv w=1.5u
+XIS s sb vddd vssd inv w=1.5u
+XDP mb s dp vddd vssd nor2
+XDN mb sb dn vddd vssd nor2
+XDD m vssd dd vddd vssd nor2
 
-* decode to nmos switch gates, active high
-XDP mqb sq dp vddd vssd nor2
-XDN mqb sqb dn vddd vssd nor2
-XDD mq vssd dd vddd vssd nor2
-
-* decode to pmos switch gates, active low
-XDPB mq sqb dpb vddd vssd nand2
-XDNB mq sq dnb vddd vssd nand2
-XDDB mqb vddd ddb vddd vssd nand2
-
-* The sign flop drives two decode inputs and the magnitude flop three, so each sign output
-* gets one dummy input to load both flops alike.
-XDUMS sq vssd spare1 vddd vssd nand2
-XDUMSB sqb vddd spare2 vddd vssd nor2
+* retiming, Q to the nmos switch net and QB to the pmos one
+XFP dp clk pq pqb vddd vssd flop
+XFN dn clk nq nqb vddd vssd flop
+XFD dd clk dq dqb vddd vssd flop
 
 * chains
-XCP dp en_p vddd vssd chain cload={cnmos}
-XCN dn en_n vddd vssd chain cload={cnmos}
-XCD dd en_d vddd vssd chain cload={cnmos}
-XCPB dpb en_p_b vddd vssd chain cload={cpmos}
-XCNB dnb en_n_b vddd vssd chain cload={cpmos}
-XCDB ddb en_d_b vddd vssd chain cload={cpmos}
+XCP pq en_p vddd vssd chain cload={cnmos}
+XCN nq en_n vddd vssd chain cload={cnmos}
+XCD dq en_d vddd vssd chain cload={cnmos}
+XCPB pqb en_p_b vddd vssd chain cload={cpmos}
+XCNB nqb en_n_b vddd vssd chain cload={cpmos}
+XCDB dqb en_d_b vddd vssd chain cload={cpmos}
 .ends driver_core
 
 .subckt driver_1 m s clk en_p en_n en_d en_p_b en_n_b en_d_b vddd vssd
