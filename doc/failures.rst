@@ -27,6 +27,12 @@ Gate bias settling too slowly
 The start-up bench measured 47.7 us for the gate to come within 5 mV, against 50 us, with a
 148 kohm rhigh feed and 62 pF on the gate. The feed was cut to 100 kohm (34 um of rhigh).
 
+Gate bias settling too slowly at the slow corner
+------------------------------------------------
+With the feed at 100 kohm the slow corner still took 53.1 us, because its wcs rhigh and cmim
+raise both Rb and Cc. Cc was cut from 52 to 41 pF (5.3 times the measured 7.8 pF bank input),
+which costs about 0.3 dB of gain.
+
 Start-up transient stopped with 'timestep too small'
 ----------------------------------------------------
 A 1 us supply ramp through the 1 nH bond wires stopped the start-up transient at 0.36 us. The
@@ -40,8 +46,9 @@ each slice had all its switches partly on or off and the outputs sat at 1.12 V. 
 clock edges resolved the latches, the step kicked the AC-coupled gate, which recovers with a
 6 us time constant, and the outputs were still drifting 0.1 V above vref at the end of the run.
 .nodeset did not help, because the large circuit's first Newton attempt fails and gmin stepping
-drops node sets. The harness now pulls each slave latch to the reset state through 1 kohm in the
-operating point only (a behavioural source that lets go at 10 ps).
+drops node sets. The harness now pulls each slave latch to the reset state through 1 kohm.
+The pulls are behavioural sources that fade with a 30 ps time constant, because a step
+release at 10 ps stopped the slow corner with "timestep too small".
 
 Static-code noise deck saw no signal
 ------------------------------------
@@ -66,11 +73,30 @@ resolve 1% of a unit against half a milliampere of bit current, and one sample r
 10 minutes. The weights are now the small-signal transconductance of each bit from an AC run at
 1 kHz around the same operating point, three configurations per sample, 23 s at the slow corner.
 
+Sign-dependent decode delay
+---------------------------
+With the sign decoded behind the flops, an enable that fell because the magnitude and the sign
+changed together (90 to 0 at the zero crossing) fell 115 ps earlier than one that fell because
+the magnitude alone changed (127 to 90). The NOR gate's delay depended on which inputs moved.
+At typical this held HRR3 at 29.3 dB and HRR5 at 32.1 dB. The decode now sits ahead of the
+retiming, and each bit has three flops (to out_p, to out_n, to xd) whose Q and QB drive the nmos
+and pmos switch nets through matched chains. HRR3 rose to 52.1 dB and HRR5 to 41.1 dB.
+
+Driver chains sized for the wrong load
+--------------------------------------
+The chains were first sized for 0.5 and 1 um switches and a wire estimate that the netlist did
+not carry. After the switches grew to 2 and 4 um the bit-to-bit spread of the steering edges
+was 30 to 50 ps at typical. The wire estimate is now a Cwire on every switch-gate net in the top
+level, the gate charge per switch is the simulated one (2.95 and 5.0 fF), and every inverter
+uses fingers of at most 1.2 um so that self-loading scales with width. The spread is 19 to 30 ps,
+with bits 5 and 6 about 12 ps early. That is still over the 4 ps of the budget.
+
 Whole-circuit transient far over its CPU budget
 -----------------------------------------------
-One 100 ns transient of the whole circuit took about 28 CPU minutes at typical against the
-4 minutes of the budget. The circuit has about 2,600 MOS (1,778 in the bank) against the 1,400
-of the plan, each PSP evaluation costs about 10 us, and the clock edges need 100 to 250 time
-points per nanosecond. Keeping trtol at its default (ngspice cuts it to 1 for the nco's XSPICE
-devices), KLU and a 50 ps maximum step cut the cost per simulated nanosecond by about 1.6 times.
-This is not fixed and is recorded as open in the README.
+The first 100 ns transient of the whole circuit took about 25 CPU minutes at typical against
+the 4 minutes of the budget. The circuit has about 2,700 MOS (1,778 in the bank) against the
+1,400 of the plan, each PSP evaluation costs about 10 us, and the clock edges need 100 to 250
+time points per nanosecond. Keeping trtol at its default (ngspice cuts it to 1 for the nco's
+XSPICE devices unless xtrtol is set), KLU, a 50 ps maximum step and the default reltol of 1e-3
+brought it to 10.7 minutes. Against reltol 1e-4 the gain moved by 0.005 dB, HRR3 by 0.1 dB and
+HRR5 by 0.7 dB at typical. The rest of the gap is open (see the README).

@@ -42,7 +42,23 @@ Every figure below is a schematic figure (no block is drawn yet) from `signoff r
 signoff/mixer.toml` unless the run column names another bench. Open rows and parts are listed
 in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| Conversion gain, pin to differential output | at least 12 dB | 21.5 dB | 18.9 dB | 21.7 dB | conversion bench |
+| HRR3, 387.5 MHz against 137.5 MHz | at least 35 dB | 52.1 dB | 43.1 dB | 42.2 dB | conversion bench |
+| HRR5, 637.5 MHz against 137.5 MHz | at least 35 dB | 41.1 dB | 37.1 dB | 45.2 dB | conversion bench |
+| Analog and driver power | at most 9 mW at typical | 6.05 mW | 3.46 mW | 9.76 mW | conversion bench |
+| DSB noise figure, .noise estimate at the eight static codes | at most 12 dB at typical | 4.4 dB | | | noise bench |
+| Weight DNL within 0.5 LSB, 100 samples | 95% of samples at slow | | 100% (worst 0.28 LSB) | | mismatch bench |
+| Gate bias within 5 mV of the live operating point after a 10 us ramp | at most 50 us | 38.3 us | 44.2 us | 22.8 us | startup bench |
+| nco code stream against the reference, 14 FCWs | 0 failures | 0 | | | logic bench |
+| nco outputs unknown after reset | 0 | 0 | | | logic bench |
+
+Each figure is from `signoff sim signoff/mixer.toml BENCH --corner CORNER` on the schematic at
+the commit that adds this table, and `signoff run` in CI repeats every one of them. The gate
+bias settling is counted from the start of the ramp. The fast-corner power is printed by the
+bench but is not a row. The model rows, the nco's flow rows and the extracted bank are not
+built yet.
 
 ## Blocks
 
@@ -77,7 +93,12 @@ configuration in `signoff/`.
 
 ## Simulation time
 
-CPU_TIMES
+One 100 ns whole-circuit transient (about 2,700 MOS with the drivers, the nco under d_cosim)
+takes 10.7 CPU minutes at typical and 11.2 at fast, against the 4 minutes of the budget. The
+conversion bench runs its three tones as three parallel ngspice processes, one thread each, so
+each corner takes about 11 minutes of wall time. A whole `signoff run` takes about
+SIGNOFF_CPU CPU minutes (SIGNOFF_WALL minutes of wall time on 8 cores). Both are over their
+budgets and stand in `signoff/pending`.
 
 ## Open work
 
