@@ -274,7 +274,7 @@ let off_min = 1e9
 let off_max = -1e9
 let mirror_ps = 0
 let margin = 1e9
-let glitch = 0
+let bump = 0
 foreach k 0 1 2 3 4 5 6
   foreach net en_p en_n en_d en_p_b en_n_b en_d_b
     let sum_{$net}{$k}_rise = 0
@@ -314,6 +314,7 @@ foreach e 3 4 5 6 7 8 9 10 11 12 21 22 23 24 25 26 27 28
         end
         let d = (tx - te)*1e12
         let t_$net = d
+        let rose_$net = vb gt va
         if vb gt va
           let sum_{$net}{$k}_rise = sum_{$net}{$k}_rise + d
           let cnt_{$net}{$k}_rise = cnt_{$net}{$k}_rise + 1
@@ -346,18 +347,20 @@ foreach e 3 4 5 6 7 8 9 10 11 12 21 22 23 24 25 26 27 28
           end
         end
       else
-        * a net that holds must not show a runt
+        * bump on a held net, from a decode runt or supply bounce
         if va lt half
           meas tran peak max v({$net}$k) from=$&te to=$&tend > /dev/null
-          let glitch = max(glitch, peak)
+          let bump = max(bump, peak)
         else
           meas tran peak min v({$net}$k) from=$&te to=$&tend > /dev/null
-          let glitch = max(glitch, vddv - peak)
+          let bump = max(bump, vddv - peak)
         end
       end
     end
 
     * steering pairs: each side either swaps two nets or none
+    * The gates of a pair cross at one level, which must turn both switches on (above the
+    * switch source plus vth for nmos, below it for pmos).
     if moved_n eq 2
       let mirror_ps = max(mirror_ps, abs(t_$first_n - t_$second_n))
       let gap = v({$first_n}$k) - v({$second_n}$k)
@@ -365,6 +368,10 @@ foreach e 3 4 5 6 7 8 9 10 11 12 21 22 23 24 25 26 27 28
       meas tran tc when gap=0 cross=1 from=$&te to=$&tend > /dev/null
       meas tran level find v({$first_n}$k) at=$&tc > /dev/null
       let margin = min(margin, level - thn)
+      if (tc lt 0) | (rose_$first_n eq rose_$second_n)
+        echo "Error: bit $k after edge $e has no nmos steering crossing"
+        let fail = 1
+      end
     end
     if moved_p eq 2
       let mirror_ps = max(mirror_ps, abs(t_$first_p - t_$second_p))
@@ -373,6 +380,10 @@ foreach e 3 4 5 6 7 8 9 10 11 12 21 22 23 24 25 26 27 28
       meas tran tc when gap=0 cross=1 from=$&te to=$&tend > /dev/null
       meas tran level find v({$first_p}$k) at=$&tc > /dev/null
       let margin = min(margin, thp - level)
+      if (tc lt 0) | (rose_$first_p eq rose_$second_p)
+        echo "Error: bit $k after edge $e has no pmos steering crossing"
+        let fail = 1
+      end
     end
     if (moved_n eq 1) | (moved_p eq 1) | (moved_n gt 2) | (moved_p gt 2) | (moved_n ne moved_p)
       echo "Error: bit $k after edge $e does not swap one pair on each side"
@@ -398,17 +409,20 @@ foreach k 0 1 2 3 4 5 6
 end
 
 * figures
+* Skew is the spread within the on-going edges (nmos nets rising, pmos nets falling) and
+* within the off-going ones, over every bit and event. Mirror compares the two edges of
+* each steering pair.
 let skew_on_ps = on_max - on_min
 let skew_off_ps = off_max - off_min
 let skew_ps = max(skew_on_ps, skew_off_ps)
 let overlap_margin_mv = margin*1e3
 let overlap_ok = margin gt 0
-let glitch_mv = glitch*1e3
+let hold_bump_mv = bump*1e3
 let switch_threshold_n = thn
 let switch_threshold_p = thp
 meas tran supply avg i(Vddd_src) from=20.5n to=36.5n > /dev/null
 let driver_power_mw = -supply*vddv*1e3
-print skew_on_ps skew_off_ps skew_ps mirror_ps overlap_ok overlap_margin_mv glitch_mv
+print skew_on_ps skew_off_ps skew_ps mirror_ps overlap_ok overlap_margin_mv hold_bump_mv
 print switch_threshold_n switch_threshold_p driver_power_mw
 if fail
   echo "Error: the edge measurement is incomplete"

@@ -137,7 +137,7 @@ X1 m s clk en_p en_n en_d en_p_b en_n_b en_d_b vddd vssd driver_core n=64
 XNR r clk_in vssd vssd sg13_lv_nmos w=2u l=0.13u
 XPR r clk_in vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* two matched leaves, one for each half of the driver row, about fanout 4 into 14 flops,
+* two matched leaves, one for each half of the driver row, about fanout 6 into 21 flops,
 * the nco input and the spine
 XNL1 clk r vssd vssd sg13_lv_nmos w=4u l=0.13u ng=2
 XPL1 clk r vddd vddd sg13_lv_pmos w=8u l=0.13u ng=4

@@ -53,7 +53,7 @@ First review
    * - R5
      - The gain factor is 0.37, and charge moved at x costs 1.6 to 2.8 dB.
      - blocks gain
-     - There is no shared x node now. Gain 21.4 dB at typical.
+     - There is no shared x node now. Gain 21.2, 18.9 and 21.3 dB at typical, slow and fast.
      - conversion bench.
    * - R6
      - The gm devices sit near weak inversion at slow, and the unit gm falls.
@@ -65,7 +65,8 @@ First review
      - A unit sigma of 3 to 5% at slow leaves 65 to 85% of samples within 0.5 LSB.
      - blocks dnl_yield
      - gm/Id measured at slow is 9 (nmos) and 14 (pmos), lower than the plan feared, so 3 um2
-       each (nmos 2/1.5 um, pmos 4/0.75 um) give an estimated unit sigma near 1.4%.
+       each (nmos 2/1.5 um, pmos 4/0.75 um) are enough. 100 of 100 samples stay within
+       0.5 LSB, the worst at 0.28 LSB, all at the 63 to 64 step.
      - mismatch bench, 100 samples at slow.
    * - R8
      - At a unit sigma of 2% the 95% yield on 100 fixed seeds is not certain.
@@ -86,8 +87,11 @@ First review
    * - R11
      - Source switches turn on and off at different levels, so on and off delays differ.
      - costs 2 dB at fast
-     - Steering pairs are mirror images.
-     - benches/edges.sp at every corner.
+     - Steering pairs are mirror images, and every switch-gate net leaves its own flop. At
+       typical an off-going and an on-going gate of the same bit cross vdd/2 within 3 to 25 ps
+       of each other. Over the 5 ps of the budget; HRR3 and HRR5 still pass at every corner.
+     - switch-gate nets of a 16 ns whole-circuit transient at typical, read with a script that
+       is not part of the project; benches/edges.sp is not rerun on the present drivers.
    * - R12
      - Gain was never printed with the extracted bank.
      - blocks gain
@@ -97,13 +101,15 @@ First review
      - The signoff run was over its CPU budget.
      - costs CI margin
      - One transient per tone and corner, shared by every row. One transient still takes
-       about 10.5 CPU minutes at typical against 4 (see the README). Open.
+       11 to 12 CPU minutes at every corner against 4, and the whole run about 155 CPU
+       minutes against 120 (see the README). Open.
      - conversion bench (tran_cpu_min).
    * - R14
      - Skew between bit groups gives more h3 than budgeted, and timing terms are as large in h5.
      - costs margin
-     - Skew within 4 ps, with HRR5 budgeted on its own.
-     - benches/edges.sp; conversion bench.
+     - Skew within 4 ps, with HRR5 budgeted on its own. Measured 19 to 30 ps between bits at
+       typical, bits 5 and 6 about 12 ps early. Open.
+     - as for R11; conversion bench.
    * - R15
      - A static-code model sees only the weight bending and reads 45 dB against 34 to 38 dB.
      - blocks model_agreement

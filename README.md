@@ -22,9 +22,10 @@ mid-supply reference.
                                    |             |             |
                                  Rl, Cl        Rl, Cl        Rl, Cl    (rppd to vref, cmim)
 
- clk --> clkbuf --+--> 7 drivers: magnitude flop + sign flop, decode, matched chains
-                  |        --> en_p, en_n, en_d and their complements for every bit
-                  +--> nco (RTL, rising edge) --> code[7:0] --^
+ code --> 7 drivers: decode to out_p, out_n, xd, three retiming flops, matched chains
+                     --> en_p, en_n, en_d (nmos switches) and en_p_b, en_n_b, en_d_b (pmos)
+ clk --> clkbuf --+--> the 21 driver flops
+                  +--> nco (RTL, rising edge) --> code[7:0]
 ```
 
 The slice is the part that sets this design apart from a plain switched-gm mixer-DAC. Its gm
@@ -38,27 +39,28 @@ why the planned commutator behind a shared node was dropped.
 
 ## Results
 
-Every figure below is a schematic figure (no block is drawn yet) from `signoff run
-signoff/mixer.toml` unless the run column names another bench. Open rows and parts are listed
-in `signoff/pending`.
+Every figure below is a schematic figure (no block is drawn yet) from one `signoff run
+signoff/mixer.toml` in CI (`.ci/run` in a fresh clone of commit dd773e4), read from its bench
+logs. Open rows and parts are listed in `signoff/pending`.
 
-| Row | Limit | Typical | Slow | Fast | Run |
+| Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, pin to differential output | at least 12 dB | 21.5 dB | 18.9 dB | 21.7 dB | conversion bench |
-| HRR3, 387.5 MHz against 137.5 MHz | at least 35 dB | 52.1 dB | 43.1 dB | 42.2 dB | conversion bench |
-| HRR5, 637.5 MHz against 137.5 MHz | at least 35 dB | 41.1 dB | 37.1 dB | 45.2 dB | conversion bench |
-| Analog and driver power | at most 9 mW at typical | 6.05 mW | 3.46 mW | 9.76 mW | conversion bench |
-| DSB noise figure, .noise estimate at the eight static codes | at most 12 dB at typical | 4.4 dB | | | noise bench |
-| Weight DNL within 0.5 LSB, 100 samples | 95% of samples at slow | | 100% (worst 0.28 LSB) | | mismatch bench |
-| Gate bias within 5 mV of the live operating point after a 10 us ramp | at most 50 us | 38.3 us | 44.2 us | 22.8 us | startup bench |
-| nco code stream against the reference, 14 FCWs | 0 failures | 0 | | | logic bench |
-| nco outputs unknown after reset | 0 | 0 | | | logic bench |
+| Conversion gain, pin to differential output | at least 12 dB | 21.2 dB | 18.9 dB | 21.3 dB | conversion |
+| HRR3, 387.5 MHz against 137.5 MHz | at least 35 dB | 50.5 dB | 43.1 dB | 42.2 dB | conversion |
+| HRR5, 637.5 MHz against 137.5 MHz | at least 35 dB | 40.8 dB | 37.1 dB | 44.9 dB | conversion |
+| Analog and driver power | at most 9 mW at typical | 6.05 mW | 3.46 mW | 9.76 mW | conversion |
+| DSB noise figure, .noise estimate at the eight static codes | at most 12 dB at typical | 4.6 dB | | | noise |
+| Weight DNL within 0.5 LSB, 100 samples | 95% of samples at slow | | 100% (worst 0.28 LSB) | | mismatch |
+| Gate bias, vcn, vcp and slice current at their live values | at most 50 us | 32.4 us | 44.2 us | 22.8 us | startup |
+| nco code stream against the reference, 14 FCWs | 0 failures | 0 | | | logic |
+| nco outputs unknown after reset | 0 | 0 | | | logic |
 
-Each figure is from `signoff sim signoff/mixer.toml BENCH --corner CORNER` on the schematic at
-the commit that adds this table, and `signoff run` in CI repeats every one of them. The gate
-bias settling is counted from the start of the ramp. The fast-corner power is printed by the
-bench but is not a row. The model rows, the nco's flow rows and the extracted bank are not
-built yet.
+The power row holds at typical only; the other corners are printed by the bench. The start-up
+time is counted from the start of a 10 us supply ramp, with g within 5 mV and the slice current
+within 1% of the operating point that the conversion transient starts from. The noise figure is
+an estimate from .noise at the eight static codes of FCW 128, weighted by dwell, without noise
+folding, because ngspice has no periodic noise analysis. The model rows, the nco's flow rows and
+the extracted bank are not built yet.
 
 ## Blocks
 
@@ -94,11 +96,11 @@ configuration in `signoff/`.
 ## Simulation time
 
 One 100 ns whole-circuit transient (about 2,700 MOS with the drivers, the nco under d_cosim)
-takes 10.7 CPU minutes at typical and 11.2 at fast, against the 4 minutes of the budget. The
-conversion bench runs its three tones as three parallel ngspice processes, one thread each, so
-each corner takes about 11 minutes of wall time. A whole `signoff run` takes about
-SIGNOFF_CPU CPU minutes (SIGNOFF_WALL minutes of wall time on 8 cores). Both are over their
-budgets and stand in `signoff/pending`.
+took 11.7, 10.8 and 12.4 CPU minutes at typical, slow and fast in that CI run, against the
+4 minutes of the budget. The conversion bench runs its three tones as three ngspice processes,
+one thread each. The whole `signoff run` spent about 22 minutes of wall time on 8 cores, and
+about 155 CPU minutes (conversion 105, mismatch 38, noise 6, start-up 7), over the 120 of the
+budget. Both stand in `signoff/pending`.
 
 ## Open work
 
