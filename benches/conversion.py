@@ -30,8 +30,8 @@ RRF rf_src rf_in 50
 .control
 set wr_singlescale
 set wr_vecnames
-* ngspice cuts trtol to 1 for the nco's XSPICE devices, which doubles the time points
-* without changing a figure, so the default is kept
+* ngspice cuts trtol to 1 for the nco's XSPICE devices, which took 1.5 times the time
+* points in a 4 ns trial, so the default is kept
 set xtrtol=7
 save v(rf_in) v(out_p) v(out_n) i(vdda) i(vddd)
 tran 50p 100n

@@ -35,17 +35,7 @@ XNQB qb sb vssd vssd sg13_lv_nmos w=1.1u l=0.13u
 XPQB qb sb vddd vddd sg13_lv_pmos w=1.9u l=0.13u
 .ends flop
 
-* Both decode gates are split into two mirrored stacks, so either input sees the same
-* position and a sign edge takes as long as a magnitude edge.
-.subckt nand2 a b y vddd vssd wn=0.6u wp=1.7u
-XPA y a vddd vddd sg13_lv_pmos w={wp} l=0.13u
-XPB y b vddd vddd sg13_lv_pmos w={wp} l=0.13u
-XNA1 y a x1 vssd sg13_lv_nmos w={wn} l=0.13u
-XNB1 x1 b vssd vssd sg13_lv_nmos w={wn} l=0.13u
-XNB2 y b x2 vssd sg13_lv_nmos w={wn} l=0.13u
-XNA2 x2 a vssd vssd sg13_lv_nmos w={wn} l=0.13u
-.ends nand2
-
+* decode gate, pmos stack mirrored so both inputs see the same position
 .subckt nor2 a b y vddd vssd wn=0.5u wp=1.2u
 XNA y a vssd vssd sg13_lv_nmos w={wn} l=0.13u
 XNB y b vssd vssd sg13_lv_nmos w={wn} l=0.13u
@@ -61,11 +51,11 @@ XN y a vssd vssd sg13_lv_nmos w={w/3} l=0.13u ng={max(1, ceil(w/1.2u))}
 XP y a vddd vddd sg13_lv_pmos w={2*w/3} l=0.13u ng={max(1, ceil(w/1.2u))}
 .ends inv
 
-* decode output to switch-gate net
+* flop output to switch-gate net
 * Every stage runs at the same fanout in every driver. The final inverter scales with the
-* net's load, the first with the final, and a dummy inverter tops the decode output up to
-* the same capacitance in every bit, so the seven bits keep their delays matched at each
-* corner.
+* net's load, the first with the final, and a dummy inverter tops the flop output up to the
+* same capacitance in every bit. This aims at matched delays; bits 5 and 6 still come out
+* about 12 ps early at typical.
 .subckt chain a y vddd vssd cload=100f
 .param wfinal={cload/(4.5*1.47e-9)}
 .param wfirst={wfinal/4.5}

@@ -33,6 +33,14 @@ With the feed at 100 kohm the slow corner still took 53.1 us, because its wcs rh
 raise both Rb and Cc. Cc was cut from 52 to 41 pF (5.3 times the measured 7.8 pF bank input),
 which costs about 0.3 dB of gain.
 
+Start-up bench compared against a different driver state
+--------------------------------------------------------
+At the fast corner vcp ended 5.4 mV from its live value and the bench failed. With no clock
+the driver flops powered up in another state than the live operating point had, so the bank
+drew another supply current through the bench's 0.5 ohm rails. The start-up deck now holds
+every driver latch at the reset state through 1 kohm in both, and the final errors dropped to
+microvolts.
+
 Start-up transient stopped with 'timestep too small'
 ----------------------------------------------------
 A 1 us supply ramp through the 1 nH bond wires stopped the start-up transient at 0.36 us. The
