@@ -4,9 +4,9 @@ IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale -I rtl
 CONFIG = signoff/mixer.toml
 CORNER ?= typical
 
-.PHONY: all rtl logic cosim conversion signoff review test setup clean
+.PHONY: all rtl logic cosim conversion signoff review crossings layout extract layout-image test setup clean
 
-all: rtl cosim
+all: rtl cosim extract
 
 # Logic
 rtl:
@@ -21,21 +21,51 @@ cosim: rtl
 	$(IVERILOG) $(IVERILOG_FLAGS) -s nco_cosim -o build/cosim/nco_cosim.vvp rtl/nco_cosim.sv rtl/nco.sv
 
 # Analog benches
-conversion: cosim
+conversion: cosim extract
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
 
 signoff: all
 	signoff run $(CONFIG)
 
 # Design-review benches, each at the corner it is recorded at
+REVIEW = benches/review/review.toml
 review: cosim
-	signoff sim benches/review/review.toml unit --corner slow
-	signoff sim benches/review/review.toml unit --corner typical
-	signoff sim benches/review/review.toml unit --corner fast
-	signoff sim benches/review/review.toml cin --corner typical
-	signoff sim benches/review/review.toml edges --corner typical
-	signoff sim benches/review/review.toml tgate --corner slow
+	for corner in slow typical fast; do \
+		signoff sim $(REVIEW) unit --corner $$corner --out build/review/unit_$$corner || exit 1; \
+	done
+	signoff sim $(REVIEW) supplystep --corner slow --out build/review/supplystep_slow
+	signoff sim $(REVIEW) supplystep --corner fast --out build/review/supplystep_fast
+	signoff sim $(REVIEW) cin --corner typical --out build/review/cin_typical
+	signoff sim $(REVIEW) tgate --corner slow --out build/review/tgate_slow
 	$(PYTHON) benches/review/commutator.py
+
+# Crossings of the corners, each block's shortest bench once, and the conversion at the
+# worst crossing (CROSSING)
+CROSSINGS = benches/review/crossings.toml
+CROSSING_BENCHES = unit pole cmloop mismatch startup edges
+CROSSING ?= ff_low
+crossings: cosim extract
+	status=0; \
+	for corner in ff_low ff_wcs ss_bcs; do \
+		signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 \
+			--out build/crossings/$$corner || status=1; \
+	done; \
+	signoff sim $(CROSSINGS) conversion --corner $(CROSSING) -j 3 \
+		--out build/crossings/conversion_$(CROSSING) || status=1; \
+	exit $$status
+
+# Layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank.py
+
+# The bank's extraction, as the benches simulate it: signoff's netlist less the dummy ring
+extract: layout
+	signoff extract signoff/bank.toml bank
+	$(PYTHON) layout/bank_active.py
+
+# The layout picture in the docs
+layout-image: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank_image.py
 
 # Tests
 setup:

@@ -18,15 +18,17 @@ TONE_AMPLITUDE = 10e-3
 DECK = """* conversion, harmonic {harmonic} tone at {frequency:.6g} Hz
 .include {header}
 .include {netlist}
-.include {root}/cells/driver.sp
-.include {root}/cells/bank.sp
+{schematics}.include {root}/cells/driver.sp
 .include {root}/cells/mixer.sp
 {harness}
 
 VRF rf_src 0 DC 0 SIN(0 {amplitude} {frequency})
 RRF rf_src rf_in 50
 
-.options method=gear klu
+* 1 nS from every node to ground lets the slow corner's operating point converge: at -20 C the
+* cascode sources behind off switches leak too little to be solved. Over the 100 ns run the
+* shunt moves at most 50 aC on a node, 1% of what one steering transition moves there.
+.options method=gear klu rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
@@ -49,8 +51,11 @@ def run_tone(harmonic, frequency, workdir, header, netlist):
     shutil.copy(ROOT / "build" / "cosim" / "nco_cosim.vvp", workdir / "nco_cosim.vvp")
     harness = (ROOT / "benches" / "harness.inc").read_text()
     harness = harness.replace("$ROOT/build/cosim/nco_cosim.vvp", "./nco_cosim.vvp")
+    harness = harness.replace("$ROOT", str(ROOT))
     deck.write_text(DECK.format(harmonic=harmonic, frequency=frequency, header=header,
                                 netlist=netlist, root=ROOT, amplitude=TONE_AMPLITUDE,
+                                schematics=ngspice_io.schematic_includes(
+                                    netlist, ["bank"], ROOT / "cells"),
                                 data=data.name, harness=harness))
     with open(workdir / "tran.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=log,
@@ -80,11 +85,13 @@ def main():
     cpu = (end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime) / len(runs)
 
     gains = {}
+    outputs = []
     power = None
     for harmonic, frequency in sorted(conversion.RF_TONES.items()):
         waves = runs[harmonic]
         time = waves["time"]
         output = waves["v(out_p)"] - waves["v(out_n)"]
+        outputs.append((time, output))
         gains[harmonic] = conversion.gain_db(time, waves["v(rf_in)"], output, frequency)
         if harmonic == 1:
             supply = vdd + 0 * time
@@ -95,6 +102,7 @@ def main():
     print(f"hrr3_db = {conversion.rejection_db(gains[1], gains[3]):.4f}")
     print(f"hrr5_db = {conversion.rejection_db(gains[1], gains[5]):.4f}")
     print(f"power_mw = {power:.4f}")
+    print(f"lo_ripple_mv = {conversion.worst_lo_ripple_mv(outputs):.3f}")
     print(f"tran_cpu_min = {cpu / 60:.2f}")
 
 

@@ -1,36 +1,55 @@
 #!/usr/bin/env python3
-"""Print the code sources of benches/edges.sp: one PWL per magnitude bit and one for the sign."""
+"""Code sequence of the edges bench and the PWL code sources that benches/edges.sp holds."""
 
-# Code captured at each rising clock edge, from edge 1 on (-0 is sign set, magnitude 0).
-DIRECTED = ["+0", "+0", "+127", "+0", "-0", "-127", "-0", "+0", "+127", "-127", "+127", "+0"]
+# Sign-magnitude code taken by the drivers at rising clock edge 1, 2, ... (at 1 ns, 2 ns, ...).
+# One period of FCW 128, then sign flips at full magnitude, then a sign flip at zero
+# magnitude, which must move no net.
 FCW128 = ["+0", "+90", "+127", "+90", "-0", "-90", "-127", "-90"]
-CODES = DIRECTED + 3 * FCW128 + ["+0"]
+CODES = ["+0", "+0"] + FCW128 + ["+127", "-127", "+127", "-0", "+0"]
 
-EDGE = 50e-12
+PERIOD_NS = 1.0
+CLOCK_TO_CODE_NS = 0.3
+EDGE_NS = 0.05
+
+
+def sign(code):
+    return int(code.startswith("-"))
+
+
+def magnitude(code):
+    return abs(int(code))
+
+
+def destination(code, bit):
+    """Where bit sends its slices' current under code: 'p', 'n' or 'd'."""
+    if not (magnitude(code) >> bit) & 1:
+        return "d"
+    return "n" if sign(code) else "p"
 
 
 def level(code, bit):
+    """Logic level of code input bit, 7 being the sign."""
     if bit == 7:
-        return int(code.startswith("-"))
-    return (abs(int(code)) >> bit) & 1
+        return sign(code)
+    return (magnitude(code) >> bit) & 1
 
 
 def pwl(bit):
-    # Each code is set up half a clock period before its edge at 1 ns, 2 ns, ...
+    # Each code follows the previous clock edge by the nco's clock-to-output estimate
     points = [(0.0, level(CODES[0], bit))]
     for index in range(1, len(CODES)):
         old, new = level(CODES[index - 1], bit), level(CODES[index], bit)
         if old != new:
-            start = index + 0.5 - EDGE * 1e9 / 2
-            points += [(start, old), (start + EDGE * 1e9, new)]
+            start = index * PERIOD_NS + CLOCK_TO_CODE_NS - EDGE_NS / 2
+            points += [(start, old), (start + EDGE_NS, new)]
     pairs = [f"{time:g}n {'{vdd}' if value else '0'}" for time, value in points]
     return "\n+ ".join(" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8))
 
 
 def main():
     for bit in range(7):
-        print(f"Vm{bit} m{bit}_src 0 pwl(\n+ {pwl(bit)})")
-    print(f"Vs s_src 0 pwl(\n+ {pwl(7)})")
+        print(f"VM{bit} m{bit}_src 0 PWL(\n+ {pwl(bit)})")
+    print(f"VS s_src 0 PWL(\n+ {pwl(7)})")
 
 
 if __name__ == "__main__":

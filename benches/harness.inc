@@ -45,49 +45,7 @@ XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 
 
 * Every driver flop starts at code 0 (all slices to xd), the state that reset leaves.
-* Without this the op leaves the slave latches metastable, and the step out of that state
-* kicks the AC-coupled gate, which then takes microseconds to recover. The 1 kohm pulls
-* act in the op and fade with a 30 ps time constant, because a step or a kinked release
-* stops the slow corner with "timestep too small".
-BI0pA xmix.xdrv0.x1.xfp.sa 0 I=(v(xmix.xdrv0.x1.xfp.sa) - {vdd})/1k*exp(-time/30p)
-BI0pB xmix.xdrv0.x1.xfp.sb 0 I=v(xmix.xdrv0.x1.xfp.sb)/1k*exp(-time/30p)
-BI0nA xmix.xdrv0.x1.xfn.sa 0 I=(v(xmix.xdrv0.x1.xfn.sa) - {vdd})/1k*exp(-time/30p)
-BI0nB xmix.xdrv0.x1.xfn.sb 0 I=v(xmix.xdrv0.x1.xfn.sb)/1k*exp(-time/30p)
-BI0dA xmix.xdrv0.x1.xfd.sa 0 I=v(xmix.xdrv0.x1.xfd.sa)/1k*exp(-time/30p)
-BI0dB xmix.xdrv0.x1.xfd.sb 0 I=(v(xmix.xdrv0.x1.xfd.sb) - {vdd})/1k*exp(-time/30p)
-BI1pA xmix.xdrv1.x1.xfp.sa 0 I=(v(xmix.xdrv1.x1.xfp.sa) - {vdd})/1k*exp(-time/30p)
-BI1pB xmix.xdrv1.x1.xfp.sb 0 I=v(xmix.xdrv1.x1.xfp.sb)/1k*exp(-time/30p)
-BI1nA xmix.xdrv1.x1.xfn.sa 0 I=(v(xmix.xdrv1.x1.xfn.sa) - {vdd})/1k*exp(-time/30p)
-BI1nB xmix.xdrv1.x1.xfn.sb 0 I=v(xmix.xdrv1.x1.xfn.sb)/1k*exp(-time/30p)
-BI1dA xmix.xdrv1.x1.xfd.sa 0 I=v(xmix.xdrv1.x1.xfd.sa)/1k*exp(-time/30p)
-BI1dB xmix.xdrv1.x1.xfd.sb 0 I=(v(xmix.xdrv1.x1.xfd.sb) - {vdd})/1k*exp(-time/30p)
-BI2pA xmix.xdrv2.x1.xfp.sa 0 I=(v(xmix.xdrv2.x1.xfp.sa) - {vdd})/1k*exp(-time/30p)
-BI2pB xmix.xdrv2.x1.xfp.sb 0 I=v(xmix.xdrv2.x1.xfp.sb)/1k*exp(-time/30p)
-BI2nA xmix.xdrv2.x1.xfn.sa 0 I=(v(xmix.xdrv2.x1.xfn.sa) - {vdd})/1k*exp(-time/30p)
-BI2nB xmix.xdrv2.x1.xfn.sb 0 I=v(xmix.xdrv2.x1.xfn.sb)/1k*exp(-time/30p)
-BI2dA xmix.xdrv2.x1.xfd.sa 0 I=v(xmix.xdrv2.x1.xfd.sa)/1k*exp(-time/30p)
-BI2dB xmix.xdrv2.x1.xfd.sb 0 I=(v(xmix.xdrv2.x1.xfd.sb) - {vdd})/1k*exp(-time/30p)
-BI3pA xmix.xdrv3.x1.xfp.sa 0 I=(v(xmix.xdrv3.x1.xfp.sa) - {vdd})/1k*exp(-time/30p)
-BI3pB xmix.xdrv3.x1.xfp.sb 0 I=v(xmix.xdrv3.x1.xfp.sb)/1k*exp(-time/30p)
-BI3nA xmix.xdrv3.x1.xfn.sa 0 I=(v(xmix.xdrv3.x1.xfn.sa) - {vdd})/1k*exp(-time/30p)
-BI3nB xmix.xdrv3.x1.xfn.sb 0 I=v(xmix.xdrv3.x1.xfn.sb)/1k*exp(-time/30p)
-BI3dA xmix.xdrv3.x1.xfd.sa 0 I=v(xmix.xdrv3.x1.xfd.sa)/1k*exp(-time/30p)
-BI3dB xmix.xdrv3.x1.xfd.sb 0 I=(v(xmix.xdrv3.x1.xfd.sb) - {vdd})/1k*exp(-time/30p)
-BI4pA xmix.xdrv4.x1.xfp.sa 0 I=(v(xmix.xdrv4.x1.xfp.sa) - {vdd})/1k*exp(-time/30p)
-BI4pB xmix.xdrv4.x1.xfp.sb 0 I=v(xmix.xdrv4.x1.xfp.sb)/1k*exp(-time/30p)
-BI4nA xmix.xdrv4.x1.xfn.sa 0 I=(v(xmix.xdrv4.x1.xfn.sa) - {vdd})/1k*exp(-time/30p)
-BI4nB xmix.xdrv4.x1.xfn.sb 0 I=v(xmix.xdrv4.x1.xfn.sb)/1k*exp(-time/30p)
-BI4dA xmix.xdrv4.x1.xfd.sa 0 I=v(xmix.xdrv4.x1.xfd.sa)/1k*exp(-time/30p)
-BI4dB xmix.xdrv4.x1.xfd.sb 0 I=(v(xmix.xdrv4.x1.xfd.sb) - {vdd})/1k*exp(-time/30p)
-BI5pA xmix.xdrv5.x1.xfp.sa 0 I=(v(xmix.xdrv5.x1.xfp.sa) - {vdd})/1k*exp(-time/30p)
-BI5pB xmix.xdrv5.x1.xfp.sb 0 I=v(xmix.xdrv5.x1.xfp.sb)/1k*exp(-time/30p)
-BI5nA xmix.xdrv5.x1.xfn.sa 0 I=(v(xmix.xdrv5.x1.xfn.sa) - {vdd})/1k*exp(-time/30p)
-BI5nB xmix.xdrv5.x1.xfn.sb 0 I=v(xmix.xdrv5.x1.xfn.sb)/1k*exp(-time/30p)
-BI5dA xmix.xdrv5.x1.xfd.sa 0 I=v(xmix.xdrv5.x1.xfd.sa)/1k*exp(-time/30p)
-BI5dB xmix.xdrv5.x1.xfd.sb 0 I=(v(xmix.xdrv5.x1.xfd.sb) - {vdd})/1k*exp(-time/30p)
-BI6pA xmix.xdrv6.x1.xfp.sa 0 I=(v(xmix.xdrv6.x1.xfp.sa) - {vdd})/1k*exp(-time/30p)
-BI6pB xmix.xdrv6.x1.xfp.sb 0 I=v(xmix.xdrv6.x1.xfp.sb)/1k*exp(-time/30p)
-BI6nA xmix.xdrv6.x1.xfn.sa 0 I=(v(xmix.xdrv6.x1.xfn.sa) - {vdd})/1k*exp(-time/30p)
-BI6nB xmix.xdrv6.x1.xfn.sb 0 I=v(xmix.xdrv6.x1.xfn.sb)/1k*exp(-time/30p)
-BI6dA xmix.xdrv6.x1.xfd.sa 0 I=v(xmix.xdrv6.x1.xfd.sa)/1k*exp(-time/30p)
-BI6dB xmix.xdrv6.x1.xfd.sb 0 I=(v(xmix.xdrv6.x1.xfd.sb) - {vdd})/1k*exp(-time/30p)
+* The latch pulls fade with a 30 ps time constant, because a step or a kinked release stops
+* the slow corner with "timestep too small".
+.param hold_code=0 hold_sign=0 hold_fade=30p
+.include $ROOT/benches/hold.inc

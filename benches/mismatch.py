@@ -12,15 +12,15 @@ sys.path.insert(0, str(ROOT))
 
 from meas import ngspice_io, weights  # noqa: E402
 
-# Each configuration steers one bit to out_p and another to out_n, the rest to xd.
-# Bit 0 is the xd current of the last configuration less the bits measured alone.
-CONFIGS = [(6, 5), (4, 3), (2, 1)]
+# The first configuration steers every bit to xd. The bleeds beside the switches then put the
+# same small current on out_p and out_n in every configuration, and that baseline is taken off.
+# Each of the others steers one bit to out_p and another (or none) to out_n.
+CONFIGS = [(None, None), (6, 5), (4, 3), (2, 1), (0, None)]
 
 DECK = """* bank DC weights
 .include {header}
 .include {netlist}
-.include {root}/cells/bank.sp
-.param vdd={vdd}
+{schematics}.param vdd={vdd}
 VDDA vdda 0 {vdd}
 VREF vref 0 {half}
 XBIAS gb vcn vcp vdda 0 bias
@@ -32,13 +32,44 @@ VP out_p vref 0
 VN out_n vref 0
 VD xd vref 0
 {sources}
+* KLU halves the run time of the extracted bank against the default solver
+.options klu
 .control
 {runs}
 .endc
 .end
 """
 
+# The common-mode loop closed around the bank, all of it steered to out_p
+COMMON_MODE_DECK = """* bank outputs at code 127 with the common-mode loop
+.include {header}
+.include {netlist}
+{schematics}.param vdd={vdd} code=127 sign=0
+.include {root}/benches/static_bank.inc
+* op: gmin and source stepping fail at slow without the shunts (doc/failures.rst)
+.options klu rshunt=1e9
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+VREF vref 0 {half}
+VRF rf_src 0 0
+RRF rf_src rf_in 50
+XCPL rf_in g vssa coupling
+XBIAS g vcn vcp vdda vssa bias
+XLOAD out_p out_n xd vref vssa load
+XCMFB out_p out_n xd vref g vdda vssa cmfb
+.control
+op
+let cm127_mv = ((v(out_p) + v(out_n))/2 - v(vref))*1e3
+let out127_mv = (v(out_p) - v(vref))*1e3
+print cm127_mv out127_mv
+.endc
+.end
+"""
+
 NETS = ["en_p", "en_n", "en_d", "en_p_b", "en_n_b", "en_d_b"]
+
+# Blocks that the decks need beside the bank. The bank's own configuration lists none of them.
+AROUND_BANK = ["bias", "coupling", "load", "cmfb", "bank"]
 
 
 def gate_levels(to_p, to_n, vdd):
@@ -65,7 +96,8 @@ def write_deck(path, header, netlist, vdd):
         for out in ("vp", "vn", "vd"):
             runs.append(f"let w = real(i({out}))")
             runs.append(f'echo "weight {index} {out} $&w"')
-    path.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd,
+    schematics = ngspice_io.schematic_includes(netlist, AROUND_BANK, ROOT / "cells")
+    path.write_text(DECK.format(header=header, netlist=netlist, schematics=schematics, vdd=vdd,
                                 half=vdd / 2, nets=nets, sources=sources,
                                 runs="\n".join(runs)))
 
@@ -74,10 +106,10 @@ def bit_weights(figures):
     """Seven bit weights, bit 0 first, from the per-configuration output currents."""
     result = [0.0] * 7
     for index, (to_p, to_n) in enumerate(CONFIGS):
-        result[to_p] = -figures[(index, "vp")]
-        result[to_n] = -figures[(index, "vn")]
-    last = len(CONFIGS) - 1
-    result[0] = -figures[(last, "vd")] - sum(result[3:])
+        if to_p is not None:
+            result[to_p] = figures[(0, "vp")] - figures[(index, "vp")]
+        if to_n is not None:
+            result[to_n] = figures[(0, "vn")] - figures[(index, "vn")]
     return np.array(result)
 
 
@@ -94,24 +126,39 @@ def parse_weights(text):
     return figures
 
 
+def run_deck(deck, rundir):
+    """Run one deck and return ngspice's output, failing on any error."""
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir, capture_output=True,
+                            text=True)
+    log = deck.with_suffix(".log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "rror" in result.stdout:
+        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+    return result.stdout
+
+
 def main():
     rundir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     deck = rundir / "weights.sp"
-    write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir, capture_output=True,
-                            text=True)
-    (rundir / "weights.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "rror" in result.stdout:
-        raise RuntimeError(f"ngspice failed on {deck}, see {rundir / 'weights.log'}")
+    write_deck(deck, header, netlist, vdd)
+    bits = bit_weights(parse_weights(run_deck(deck, rundir)))
 
-    bits = bit_weights(parse_weights(result.stdout))
+    deck = rundir / "common_mode.sp"
+    schematics = ngspice_io.schematic_includes(netlist, AROUND_BANK, ROOT / "cells")
+    deck.write_text(COMMON_MODE_DECK.format(header=header, netlist=netlist, root=ROOT,
+                                            schematics=schematics, vdd=vdd, half=vdd / 2))
+    common_mode = ngspice_io.parse_figures(run_deck(deck, rundir), ["cm127_mv", "out127_mv"],
+                                           source=str(deck))
     dnl, code = weights.worst_dnl(bits)
     unit = bits.sum() / 127
     print(f"unit_gm_us = {unit * 1e6:.4f}")
     print(f"dnl_lsb = {dnl:.5f}")
     print(f"dnl_code = {code}")
     print(f"dnl_pass = {weights.dnl_pass(dnl)}")
+    print(f"cm127_mv = {common_mode['cm127_mv']:.3f}")
+    print(f"out127_mv = {common_mode['out127_mv']:.3f}")
 
 
 if __name__ == "__main__":

@@ -34,50 +34,10 @@ VC5 code5 0 {vdd*bit(code,5)}
 VC6 code6 0 {vdd*bit(code,6)}
 VC7 code7 0 {vdd*sign}
 
-* Each driver's slave latch is held at its code through 1 kohm, because the op
-* would otherwise leave it metastable with the clock stopped.
-BH0pA xmix.xdrv0.x1.xfp.sa 0 I=(v(xmix.xdrv0.x1.xfp.sa) - {vdd*(1-bit(code,0)*(1-sign))})/1k
-BH0pB xmix.xdrv0.x1.xfp.sb 0 I=(v(xmix.xdrv0.x1.xfp.sb) - {vdd*bit(code,0)*(1-sign)})/1k
-BH0nA xmix.xdrv0.x1.xfn.sa 0 I=(v(xmix.xdrv0.x1.xfn.sa) - {vdd*(1-bit(code,0)*sign)})/1k
-BH0nB xmix.xdrv0.x1.xfn.sb 0 I=(v(xmix.xdrv0.x1.xfn.sb) - {vdd*bit(code,0)*sign})/1k
-BH0dA xmix.xdrv0.x1.xfd.sa 0 I=(v(xmix.xdrv0.x1.xfd.sa) - {vdd*(1-(1-bit(code,0)))})/1k
-BH0dB xmix.xdrv0.x1.xfd.sb 0 I=(v(xmix.xdrv0.x1.xfd.sb) - {vdd*(1-bit(code,0))})/1k
-BH1pA xmix.xdrv1.x1.xfp.sa 0 I=(v(xmix.xdrv1.x1.xfp.sa) - {vdd*(1-bit(code,1)*(1-sign))})/1k
-BH1pB xmix.xdrv1.x1.xfp.sb 0 I=(v(xmix.xdrv1.x1.xfp.sb) - {vdd*bit(code,1)*(1-sign)})/1k
-BH1nA xmix.xdrv1.x1.xfn.sa 0 I=(v(xmix.xdrv1.x1.xfn.sa) - {vdd*(1-bit(code,1)*sign)})/1k
-BH1nB xmix.xdrv1.x1.xfn.sb 0 I=(v(xmix.xdrv1.x1.xfn.sb) - {vdd*bit(code,1)*sign})/1k
-BH1dA xmix.xdrv1.x1.xfd.sa 0 I=(v(xmix.xdrv1.x1.xfd.sa) - {vdd*(1-(1-bit(code,1)))})/1k
-BH1dB xmix.xdrv1.x1.xfd.sb 0 I=(v(xmix.xdrv1.x1.xfd.sb) - {vdd*(1-bit(code,1))})/1k
-BH2pA xmix.xdrv2.x1.xfp.sa 0 I=(v(xmix.xdrv2.x1.xfp.sa) - {vdd*(1-bit(code,2)*(1-sign))})/1k
-BH2pB xmix.xdrv2.x1.xfp.sb 0 I=(v(xmix.xdrv2.x1.xfp.sb) - {vdd*bit(code,2)*(1-sign)})/1k
-BH2nA xmix.xdrv2.x1.xfn.sa 0 I=(v(xmix.xdrv2.x1.xfn.sa) - {vdd*(1-bit(code,2)*sign)})/1k
-BH2nB xmix.xdrv2.x1.xfn.sb 0 I=(v(xmix.xdrv2.x1.xfn.sb) - {vdd*bit(code,2)*sign})/1k
-BH2dA xmix.xdrv2.x1.xfd.sa 0 I=(v(xmix.xdrv2.x1.xfd.sa) - {vdd*(1-(1-bit(code,2)))})/1k
-BH2dB xmix.xdrv2.x1.xfd.sb 0 I=(v(xmix.xdrv2.x1.xfd.sb) - {vdd*(1-bit(code,2))})/1k
-BH3pA xmix.xdrv3.x1.xfp.sa 0 I=(v(xmix.xdrv3.x1.xfp.sa) - {vdd*(1-bit(code,3)*(1-sign))})/1k
-BH3pB xmix.xdrv3.x1.xfp.sb 0 I=(v(xmix.xdrv3.x1.xfp.sb) - {vdd*bit(code,3)*(1-sign)})/1k
-BH3nA xmix.xdrv3.x1.xfn.sa 0 I=(v(xmix.xdrv3.x1.xfn.sa) - {vdd*(1-bit(code,3)*sign)})/1k
-BH3nB xmix.xdrv3.x1.xfn.sb 0 I=(v(xmix.xdrv3.x1.xfn.sb) - {vdd*bit(code,3)*sign})/1k
-BH3dA xmix.xdrv3.x1.xfd.sa 0 I=(v(xmix.xdrv3.x1.xfd.sa) - {vdd*(1-(1-bit(code,3)))})/1k
-BH3dB xmix.xdrv3.x1.xfd.sb 0 I=(v(xmix.xdrv3.x1.xfd.sb) - {vdd*(1-bit(code,3))})/1k
-BH4pA xmix.xdrv4.x1.xfp.sa 0 I=(v(xmix.xdrv4.x1.xfp.sa) - {vdd*(1-bit(code,4)*(1-sign))})/1k
-BH4pB xmix.xdrv4.x1.xfp.sb 0 I=(v(xmix.xdrv4.x1.xfp.sb) - {vdd*bit(code,4)*(1-sign)})/1k
-BH4nA xmix.xdrv4.x1.xfn.sa 0 I=(v(xmix.xdrv4.x1.xfn.sa) - {vdd*(1-bit(code,4)*sign)})/1k
-BH4nB xmix.xdrv4.x1.xfn.sb 0 I=(v(xmix.xdrv4.x1.xfn.sb) - {vdd*bit(code,4)*sign})/1k
-BH4dA xmix.xdrv4.x1.xfd.sa 0 I=(v(xmix.xdrv4.x1.xfd.sa) - {vdd*(1-(1-bit(code,4)))})/1k
-BH4dB xmix.xdrv4.x1.xfd.sb 0 I=(v(xmix.xdrv4.x1.xfd.sb) - {vdd*(1-bit(code,4))})/1k
-BH5pA xmix.xdrv5.x1.xfp.sa 0 I=(v(xmix.xdrv5.x1.xfp.sa) - {vdd*(1-bit(code,5)*(1-sign))})/1k
-BH5pB xmix.xdrv5.x1.xfp.sb 0 I=(v(xmix.xdrv5.x1.xfp.sb) - {vdd*bit(code,5)*(1-sign)})/1k
-BH5nA xmix.xdrv5.x1.xfn.sa 0 I=(v(xmix.xdrv5.x1.xfn.sa) - {vdd*(1-bit(code,5)*sign)})/1k
-BH5nB xmix.xdrv5.x1.xfn.sb 0 I=(v(xmix.xdrv5.x1.xfn.sb) - {vdd*bit(code,5)*sign})/1k
-BH5dA xmix.xdrv5.x1.xfd.sa 0 I=(v(xmix.xdrv5.x1.xfd.sa) - {vdd*(1-(1-bit(code,5)))})/1k
-BH5dB xmix.xdrv5.x1.xfd.sb 0 I=(v(xmix.xdrv5.x1.xfd.sb) - {vdd*(1-bit(code,5))})/1k
-BH6pA xmix.xdrv6.x1.xfp.sa 0 I=(v(xmix.xdrv6.x1.xfp.sa) - {vdd*(1-bit(code,6)*(1-sign))})/1k
-BH6pB xmix.xdrv6.x1.xfp.sb 0 I=(v(xmix.xdrv6.x1.xfp.sb) - {vdd*bit(code,6)*(1-sign)})/1k
-BH6nA xmix.xdrv6.x1.xfn.sa 0 I=(v(xmix.xdrv6.x1.xfn.sa) - {vdd*(1-bit(code,6)*sign)})/1k
-BH6nB xmix.xdrv6.x1.xfn.sb 0 I=(v(xmix.xdrv6.x1.xfn.sb) - {vdd*bit(code,6)*sign})/1k
-BH6dA xmix.xdrv6.x1.xfd.sa 0 I=(v(xmix.xdrv6.x1.xfd.sa) - {vdd*(1-(1-bit(code,6)))})/1k
-BH6dB xmix.xdrv6.x1.xfd.sb 0 I=(v(xmix.xdrv6.x1.xfd.sb) - {vdd*(1-bit(code,6))})/1k
+* Each driver's slave latch is held at its code, because the op would otherwise leave it
+* metastable with the clock stopped.
+.param hold_code={code} hold_sign={sign} hold_fade=1
+.include $ROOT/benches/hold.inc
 
 XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 + clk_nco vdda vssa vddd vssd mixer
@@ -87,6 +47,8 @@ foreach sg 0 1
   foreach cd 0 90 127 90
     alterparam code = $cd
     alterparam sign = $sg
+    alterparam hold_code = $cd
+    alterparam hold_sign = $sg
     reset
     noise v(out_p, out_n) vrf lin 1 12.5meg 12.5meg 1
     echo "static code $cd sign $sg total $&onoise_spectrum source $&onoise_rrf"

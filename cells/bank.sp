@@ -149,9 +149,93 @@ XB6_61 g out_p out_n xd en_p6 en_n6 en_d6 en_p_b6 en_n_b6 en_d_b6 vcn vcp vdda v
 XB6_62 g out_p out_n xd en_p6 en_n6 en_d6 en_p_b6 en_n_b6 en_d_b6 vcn vcp vdda vssa slice
 XB6_63 g out_p out_n xd en_p6 en_n6 en_d6 en_p_b6 en_n_b6 en_d_b6 vcn vcp vdda vssa slice
 
-* wiring, about 2 mm of Metal2 at 0.2 fF/um across the slice rows
-Cwire_g g vssa 400f
-Cwire_p out_p vssa 400f
-Cwire_n out_n vssa 400f
-Cwire_d xd vssa 400f
+* dummy slices of the drawn array: the ring around it and 8 spare cells inside
+XD0 vdda vssa dummy_slice
+XD1 vdda vssa dummy_slice
+XD2 vdda vssa dummy_slice
+XD3 vdda vssa dummy_slice
+XD4 vdda vssa dummy_slice
+XD5 vdda vssa dummy_slice
+XD6 vdda vssa dummy_slice
+XD7 vdda vssa dummy_slice
+XD8 vdda vssa dummy_slice
+XD9 vdda vssa dummy_slice
+XD10 vdda vssa dummy_slice
+XD11 vdda vssa dummy_slice
+XD12 vdda vssa dummy_slice
+XD13 vdda vssa dummy_slice
+XD14 vdda vssa dummy_slice
+XD15 vdda vssa dummy_slice
+XD16 vdda vssa dummy_slice
+XD17 vdda vssa dummy_slice
+XD18 vdda vssa dummy_slice
+XD19 vdda vssa dummy_slice
+XD20 vdda vssa dummy_slice
+XD21 vdda vssa dummy_slice
+XD22 vdda vssa dummy_slice
+XD23 vdda vssa dummy_slice
+XD24 vdda vssa dummy_slice
+XD25 vdda vssa dummy_slice
+XD26 vdda vssa dummy_slice
+XD27 vdda vssa dummy_slice
+XD28 vdda vssa dummy_slice
+XD29 vdda vssa dummy_slice
+XD30 vdda vssa dummy_slice
+XD31 vdda vssa dummy_slice
+XD32 vdda vssa dummy_slice
+XD33 vdda vssa dummy_slice
+XD34 vdda vssa dummy_slice
+XD35 vdda vssa dummy_slice
+XD36 vdda vssa dummy_slice
+XD37 vdda vssa dummy_slice
+XD38 vdda vssa dummy_slice
+XD39 vdda vssa dummy_slice
+XD40 vdda vssa dummy_slice
+XD41 vdda vssa dummy_slice
+XD42 vdda vssa dummy_slice
+XD43 vdda vssa dummy_slice
+XD44 vdda vssa dummy_slice
+XD45 vdda vssa dummy_slice
+XD46 vdda vssa dummy_slice
+XD47 vdda vssa dummy_slice
+XD48 vdda vssa dummy_slice
+XD49 vdda vssa dummy_slice
+XD50 vdda vssa dummy_slice
+XD51 vdda vssa dummy_slice
+XD52 vdda vssa dummy_slice
+XD53 vdda vssa dummy_slice
+XD54 vdda vssa dummy_slice
+XD55 vdda vssa dummy_slice
+XD56 vdda vssa dummy_slice
+XD57 vdda vssa dummy_slice
+XD58 vdda vssa dummy_slice
+XD59 vdda vssa dummy_slice
+
+* decaps, one under each column between slice rows
+XDC vssa vdda vssa vssa sg13_lv_nmos w=3u l=10u m=170
 .ends bank
+
+* Dummy slice: the unit's devices with every terminal on its own branch's rail
+* LVS drops these shorted devices. Their sizes must follow cells/slice.sp, which layout/bank.py checks.
+.subckt dummy_slice vdda vssa
+XMN vssa vssa vssa vssa sg13_lv_nmos w=2u l=1.5u
+XSNP vssa vssa vssa vssa sg13_lv_nmos w=2u l=0.13u
+XSNN vssa vssa vssa vssa sg13_lv_nmos w=2u l=0.13u
+XSND vssa vssa vssa vssa sg13_lv_nmos w=2u l=0.13u
+XBNP vssa vssa vssa vssa sg13_lv_nmos w=0.15u l=4u
+XBNN vssa vssa vssa vssa sg13_lv_nmos w=0.15u l=4u
+XBND vssa vssa vssa vssa sg13_lv_nmos w=0.15u l=4u
+XCNP vssa vssa vssa vssa sg13_lv_nmos w=10.64u l=0.4u ng=2
+XCNN vssa vssa vssa vssa sg13_lv_nmos w=10.64u l=0.4u ng=2
+XCND vssa vssa vssa vssa sg13_lv_nmos w=10.64u l=0.4u ng=2
+XMP vdda vdda vdda vdda sg13_lv_pmos w=4u l=0.75u
+XSPP vdda vdda vdda vdda sg13_lv_pmos w=2u l=0.13u
+XSPN vdda vdda vdda vdda sg13_lv_pmos w=2u l=0.13u
+XSPD vdda vdda vdda vdda sg13_lv_pmos w=2u l=0.13u
+XBPP vdda vdda vdda vdda sg13_lv_pmos w=0.15u l=2u
+XBPN vdda vdda vdda vdda sg13_lv_pmos w=0.15u l=2u
+XBPD vdda vdda vdda vdda sg13_lv_pmos w=0.15u l=2u
+XCPP vdda vdda vdda vdda sg13_lv_pmos w=13.36u l=0.4u ng=2
+XCPN vdda vdda vdda vdda sg13_lv_pmos w=13.36u l=0.4u ng=2
+XCPD vdda vdda vdda vdda sg13_lv_pmos w=13.36u l=0.4u ng=2
+.ends dummy_slice

@@ -6,7 +6,10 @@ XRLP out_p vref vssa rppd w=2u l=9.8u
 XRLN out_n vref vssa rppd w=2u l=9.8u
 XRLD xd vref vssa rppd w=2u l=9.8u
 
-* 3 pF per side, pole near 40 MHz with Rl
+* 6 pF per node, pole near 14 MHz with the cascode drains and wiring counted
+* A 40 MHz pole gains 2 dB at 12.5 MHz, but it triples the 137.5 MHz voltage that the
+* slices' output conductance turns into third-harmonic response, and costs about 8 dB of
+* HRR3 at the fast corner.
 XCLP1 out_p vssa cap_cmim w=32u l=32u
 XCLP2 out_p vssa cap_cmim w=32u l=32u
 XCLN1 out_n vssa cap_cmim w=32u l=32u

@@ -13,6 +13,7 @@ XBANK g out_p out_n xd
 + en_d_b0 en_d_b1 en_d_b2 en_d_b3 en_d_b4 en_d_b5 en_d_b6
 + vcn vcp vdda vssa bank
 XLOAD out_p out_n xd vref vssa load
+XCMFB out_p out_n xd vref g vdda vssa cmfb
 
 * clock tree, shared with the nco, and one driver per bit with its own copy of the sign
 XCLK clk clk_nco vddd vssd clkbuf
@@ -24,61 +25,59 @@ XDRV4 code4 code7 clk_nco en_p4 en_n4 en_d4 en_p_b4 en_n_b4 en_d_b4 vddd vssd dr
 XDRV5 code5 code7 clk_nco en_p5 en_n5 en_d5 en_p_b5 en_n_b5 en_d_b5 vddd vssd driver_32
 XDRV6 code6 code7 clk_nco en_p6 en_n6 en_d6 en_p_b6 en_n_b6 en_d_b6 vddd vssd driver_64
 
-* switch-gate wiring of every bit, 100 um of Metal2 to the array plus 8 um per slice
-* at 0.2 fF/um, the estimate the driver chains are sized for
-Cwire_en_p0 en_p0 vssd 21.6f
-Cwire_en_n0 en_n0 vssd 21.6f
-Cwire_en_d0 en_d0 vssd 21.6f
-Cwire_en_p_b0 en_p_b0 vssd 21.6f
-Cwire_en_n_b0 en_n_b0 vssd 21.6f
-Cwire_en_d_b0 en_d_b0 vssd 21.6f
-Cwire_en_p1 en_p1 vssd 23.2f
-Cwire_en_n1 en_n1 vssd 23.2f
-Cwire_en_d1 en_d1 vssd 23.2f
-Cwire_en_p_b1 en_p_b1 vssd 23.2f
-Cwire_en_n_b1 en_n_b1 vssd 23.2f
-Cwire_en_d_b1 en_d_b1 vssd 23.2f
-Cwire_en_p2 en_p2 vssd 26.4f
-Cwire_en_n2 en_n2 vssd 26.4f
-Cwire_en_d2 en_d2 vssd 26.4f
-Cwire_en_p_b2 en_p_b2 vssd 26.4f
-Cwire_en_n_b2 en_n_b2 vssd 26.4f
-Cwire_en_d_b2 en_d_b2 vssd 26.4f
-Cwire_en_p3 en_p3 vssd 32.8f
-Cwire_en_n3 en_n3 vssd 32.8f
-Cwire_en_d3 en_d3 vssd 32.8f
-Cwire_en_p_b3 en_p_b3 vssd 32.8f
-Cwire_en_n_b3 en_n_b3 vssd 32.8f
-Cwire_en_d_b3 en_d_b3 vssd 32.8f
-Cwire_en_p4 en_p4 vssd 45.6f
-Cwire_en_n4 en_n4 vssd 45.6f
-Cwire_en_d4 en_d4 vssd 45.6f
-Cwire_en_p_b4 en_p_b4 vssd 45.6f
-Cwire_en_n_b4 en_n_b4 vssd 45.6f
-Cwire_en_d_b4 en_d_b4 vssd 45.6f
-Cwire_en_p5 en_p5 vssd 71.2f
-Cwire_en_n5 en_n5 vssd 71.2f
-Cwire_en_d5 en_d5 vssd 71.2f
-Cwire_en_p_b5 en_p_b5 vssd 71.2f
-Cwire_en_n_b5 en_n_b5 vssd 71.2f
-Cwire_en_d_b5 en_d_b5 vssd 71.2f
-Cwire_en_p6 en_p6 vssd 122.4f
-Cwire_en_n6 en_n6 vssd 122.4f
-Cwire_en_d6 en_d6 vssd 122.4f
-Cwire_en_p_b6 en_p_b6 vssd 122.4f
-Cwire_en_n_b6 en_n_b6 vssd 122.4f
-Cwire_en_d_b6 en_d_b6 vssd 122.4f
+* switch-gate route from the drivers to the edge of the drawn bank, 100 um at 0.2 fF/um
+* The wiring inside the array comes with the bank's extraction.
+Cwire_en_p0 en_p0 vssd 20f
+Cwire_en_n0 en_n0 vssd 20f
+Cwire_en_d0 en_d0 vssd 20f
+Cwire_en_p_b0 en_p_b0 vssd 20f
+Cwire_en_n_b0 en_n_b0 vssd 20f
+Cwire_en_d_b0 en_d_b0 vssd 20f
+Cwire_en_p1 en_p1 vssd 20f
+Cwire_en_n1 en_n1 vssd 20f
+Cwire_en_d1 en_d1 vssd 20f
+Cwire_en_p_b1 en_p_b1 vssd 20f
+Cwire_en_n_b1 en_n_b1 vssd 20f
+Cwire_en_d_b1 en_d_b1 vssd 20f
+Cwire_en_p2 en_p2 vssd 20f
+Cwire_en_n2 en_n2 vssd 20f
+Cwire_en_d2 en_d2 vssd 20f
+Cwire_en_p_b2 en_p_b2 vssd 20f
+Cwire_en_n_b2 en_n_b2 vssd 20f
+Cwire_en_d_b2 en_d_b2 vssd 20f
+Cwire_en_p3 en_p3 vssd 20f
+Cwire_en_n3 en_n3 vssd 20f
+Cwire_en_d3 en_d3 vssd 20f
+Cwire_en_p_b3 en_p_b3 vssd 20f
+Cwire_en_n_b3 en_n_b3 vssd 20f
+Cwire_en_d_b3 en_d_b3 vssd 20f
+Cwire_en_p4 en_p4 vssd 20f
+Cwire_en_n4 en_n4 vssd 20f
+Cwire_en_d4 en_d4 vssd 20f
+Cwire_en_p_b4 en_p_b4 vssd 20f
+Cwire_en_n_b4 en_n_b4 vssd 20f
+Cwire_en_d_b4 en_d_b4 vssd 20f
+Cwire_en_p5 en_p5 vssd 20f
+Cwire_en_n5 en_n5 vssd 20f
+Cwire_en_d5 en_d5 vssd 20f
+Cwire_en_p_b5 en_p_b5 vssd 20f
+Cwire_en_n_b5 en_n_b5 vssd 20f
+Cwire_en_d_b5 en_d_b5 vssd 20f
+Cwire_en_p6 en_p6 vssd 20f
+Cwire_en_n6 en_n6 vssd 20f
+Cwire_en_d6 en_d6 vssd 20f
+Cwire_en_p_b6 en_p_b6 vssd 20f
+Cwire_en_n_b6 en_n_b6 vssd 20f
+Cwire_en_d_b6 en_d_b6 vssd 20f
 
-* 49 pF supply decoupling per pair, damped near its 4.5 ohm characteristic impedance
+* 49 pF vdda decoupling, damped near its 4.5 ohm characteristic impedance
 * by rppd so the 1 nH bond wire does not ring
 XDCA vdda dca vssa rppd w=30u l=0.5u
-XDCD vddd dcd vssd rppd w=30u l=0.5u
 XCDA0 dca vssa cap_cmim w=90u l=90u
 XCDA1 dca vssa cap_cmim w=90u l=90u
 XCDA2 dca vssa cap_cmim w=90u l=90u
 XCDA3 dca vssa cap_cmim w=90u l=90u
-XCDD0 dcd vssd cap_cmim w=90u l=90u
-XCDD1 dcd vssd cap_cmim w=90u l=90u
-XCDD2 dcd vssd cap_cmim w=90u l=90u
-XCDD3 dcd vssd cap_cmim w=90u l=90u
+
+* damped vddd decoupling, away from the drivers and their own undamped decoupling
+XDCD vddd vssd decap_damped
 .ends mixer

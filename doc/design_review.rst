@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed twice before design work. The first review found the fifteen cases
-R1 to R15, the second the cases S1 to S3. Each row gives the failing case, its severity, the fix
-or the reason for none, and the test or run that covers it. Figures are schematic figures from
-the run named in the last column, at the corner given there.
+R1 to R15, the second the cases S1 to S3. The built design was then reviewed (cases T1 to T6),
+and the revision that mended those faults was reviewed before it was built (cases U1 to U10).
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Figures name the run that made them; those of the first two reviews are
+schematic figures.
 
 The second review changed the architecture. The commutator behind a shared node x was replaced
 by direct steering in every slice: each branch (nmos and pmos) sends its current through one of
@@ -150,3 +152,174 @@ Second review
        The start-up bench compares g, vcn, vcp and the replica slice current with the live
        operating point and fails if any of them has not arrived by 70 us.
      - startup bench at every corner.
+
+Review of the built design
+--------------------------
+
+The built design was read, netlists and benches and results, by reviewers with no part in it.
+They kept six faults. The fixes below were made in this order, and each row names the run that
+shows the fault gone or what is left of it. "CI run" is the clean-clone run that the README's
+results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The cascode references were fed by rhigh from the rails and did not follow the slice
+       current. At ff, 1.32 V, 85 C with wcs resistors the tightest device sat 56 mV inside
+       triode and the unit gm ro fell from 238 to 126.
+     - blocks hrr3 at the passives crossing
+     - The references now take their current from copies of the bank's gm devices at the DC
+       level of g, which the common-mode loop sets, so no resistor sets them. Every device of
+       the slice keeps a positive margin at every corner and crossing (fast 12.6 mV, typical
+       19.9 mV, slow 26.1 mV, and the crossings in doc/crossings.rst). The unit gm ro is 218,
+       418 and 596 at fast, typical and slow, short of 1500: the inverter bias gives each gm
+       device an overdrive of about half of vdd less the thresholds, so at fast the gm devices
+       and cascodes share 0.66 V with 13 mV to spare, and a longer cascode has no room. The
+       term is measured instead, and the HRR3 it leaves is in the conversion rows (fast is the
+       lowest). Open as unit_gm_ro.
+     - benches/review/unit.sp at every corner (``make review``) and crossing
+       (``make crossings``).
+   * - T2
+     - The output common mode was open loop, with a gain of 29 to 41 per mV of gate offset at
+       code 127. A 30 mV vdda step moved the outputs by about 170 mV for microseconds.
+     - chip fails while CI passes
+     - The step bench with the code held showed devices leaving saturation, so a common-mode
+       loop was added (cells/cmfb.sp): three rhigh resistors take the mean of out_p, out_n and
+       xd, which carries 127 (Ip - In) whatever the code, and a tail-less nmos pair with a pmos
+       mirror trims g. Its phase margin is a row (cm_loop_phase) at every corner. A 30 mV step
+       with a 1 ns edge still takes the outputs out of saturation until the loop, with a unity
+       gain of 0.8 to 1.3 MHz, has pulled g back, in 0.6 to 0.9 us against microseconds before.
+       The output common mode at code 127 is printed for every mismatch sample (cm127_mv).
+     - benches/supplystep.sp at slow and fast (``make review``); cmloop bench in CI; mismatch
+       bench (cm127_mv, out127_mv).
+   * - T3
+     - The start-up bench watched the replica's gm device, whose gate is vb, and passed while
+       the bank was still 4.5 to 7% off.
+     - the row can pass on a bank that has not settled
+     - The bench now holds g, vcn, vcp, the analog supply current of the bank (within 1%) and
+       the mean of out_p, out_n and xd (within 5 mV) to the live operating point. The README
+       says what the row measures.
+     - startup bench at every corner, CI run.
+   * - T4
+     - Per-sample driver benches for the model would cost 29 to 273 CPU minutes.
+     - costs CI time
+     - Belongs to the error model, which is not built yet.
+     - pending (model).
+   * - T5
+     - The cascode drains put the output pole near 21 MHz against the stated 40 MHz.
+     - the load misses its stated pole
+     - The load was resized to 40 MHz with the drains and the extracted wiring counted. That
+       cost 8 dB of HRR3 at fast (30.4 dB, see doc/failures.rst), because the larger RF voltage
+       on each output meets the slices' output conductance. The load is now sized for HRR3: 6 pF
+       per node and a pole of 12 to 19 MHz over the corners, 2 dB of gain at 12.5 MHz below a
+       40 MHz pole. The pole bench prints the lower pole of codes 0 and 127, and the row
+       load_pole holds it between 10 and 25 MHz.
+     - pole bench at every corner, CI run.
+   * - T6
+     - 86, 46 and 110 mV of differential 125 MHz on the outputs, from the cascode source that
+       floats while its switch is off.
+     - eats output swing
+     - Traced with a bank-only bench to the floating cascode sources (88 mV with ideal gate
+       edges). Three fixes were tried and are recorded in doc/failures.rst. Nmos and pmos paths
+       of equal switch size, whose charges nearly cancel, are kept, and bleed devices across
+       every switch (added later for the HRR at slow, see doc/failures.rst) hold each off
+       cascode source near its gm drain. The conversion bench prints lo_ripple_mv at every
+       corner; it is still over 20 mV, because the 0.5 um cascodes that HRR3 needs carry more
+       charge. Open as lo_ripple.
+     - conversion bench (lo_ripple_mv), CI run.
+   * - R11, R14
+     - Driver edges: 19 to 30 ps of bit-to-bit skew, 20 to 60 mV of vddd droop, make before
+       break not set.
+     - costs HRR margin
+     - Make before break is set in every flop's output stage, which carries the same load in
+       every bit. Each chain keeps the same fanout per stage, sized for the bit's extracted
+       wiring. Undamped MOS decoupling sits in every driver and a damped bank at the top level.
+       The edges bench, read by meas/edges.py, prints skew, overlap and droop at every corner;
+       overlap and droop meet their rows, skew does not (edge_skew is open).
+     - edges bench at every corner, CI run.
+
+Third review
+------------
+
+The revision that mended T1 to T6 first moved the switches above one shared cascode per
+branch, which removed the floating node. It was reviewed before it was built, by reviewers who
+had only the specification and the plan, and who checked it with benches of their own. U1 was
+also found here by simulation: the whole circuit gave 12.3 dB of gain and an HRR3 of 14.6 dB at
+typical. The slice went back to the first-plan order, and the rest of the revision was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - The shared cascode drain carries a sample of one output's RF voltage to the next output
+       at every steering step: HRR3 18.6, 27.7 and 16.5 dB at typical, slow and fast on the
+       reviewers' bank bench.
+     - blocks hrr3, hrr5
+     - Reverted to the first-plan order (switch at the gm drain, one cascode per path).
+     - conversion bench, CI run.
+   * - U2
+     - Make before break with switches at the outputs joins two outputs through two switches.
+     - blocks gain at fast
+     - Gone with U1: the overlap joins two cascode sources, not two outputs. Overlap is timed
+       at the switch threshold above its source, not at vdd/2.
+     - edges bench (overlap_ps).
+   * - U3
+     - Headroom at ff, 1.08 V: 19 mV (pmos) and 30 mV (nmos) at the best split.
+     - fails at a crossing
+     - References designed to the measured margins; the crossing results are in
+       doc/crossings.rst.
+     - unit bench at the crossings.
+   * - U4
+     - Unit gm ro of 331 at fast costs HRR3 (44.8 dB from this term alone in a linear model).
+     - costs margin
+     - 0.5 um cascodes and a 6 pF load; measured in the conversion rows.
+     - conversion bench at fast, CI run.
+   * - U5
+     - The loop gain from g to cms is 127 gm Rl / 3, about 8 to 11, not 26, so the unity gain
+       is lower than planned. A swapped mirror would latch.
+     - wrong budget
+     - The loop was designed to the measured gain (27 to 30 dB with the pair, unity at 0.8 to
+       1.3 MHz, phase margin 87 to 90 degrees). The mirror's diode is on the cms device, which
+       the cell's comment states; a start-up from 0 V with the loop in place is the startup row.
+     - cmloop and startup benches, CI run.
+   * - U6
+     - A 30 mV vdda step moves one output by 0.36 to 0.52 V at code 127 for 100 to 200 ns.
+     - chip fails on fast supply steps
+     - Not mended: only a loop tens of times faster, or a gate that follows vdda, would hold
+       the outputs through a 1 ns step. The step bench records the excursion and the recovery.
+     - benches/supplystep.sp at slow and fast (``make review``).
+   * - U7
+     - With switches at the outputs the pole depends on the code (17 MHz at code 127).
+     - the pole row could pass at code 0 alone
+     - Gone with U1 for the on-path capacitance; the pole bench still reads codes 0 and 127
+       and keeps the lower.
+     - pole bench, CI run.
+   * - U8
+     - The loop adds noise at g, which the static-code estimate counts at 12.5 MHz.
+     - costs NF margin in the estimate
+     - Kept small (1 um by 3 um pair). The estimate, loop included, is 5.4 dB at typical.
+     - noise bench, CI run.
+   * - U9
+     - Bit delays are not shown to match.
+     - costs HRR margin
+     - See R11, R14; skew is open.
+     - edges bench.
+   * - U10
+     - A failed operating point would leave the loop settling for microseconds inside the
+       transient.
+     - figures off-bias
+     - Not mended in this revision; the conversion window starts at 20 ns as before.
+     - pending with the model work.

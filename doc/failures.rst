@@ -108,3 +108,127 @@ time points per nanosecond. Keeping trtol at its default (ngspice cuts it to 1 f
 XSPICE devices unless xtrtol is set), KLU, a 50 ps maximum step and the default reltol of 1e-3
 brought it to 10.7 minutes. Against reltol 1e-4 the gain moved by 0.005 dB, HRR3 by 0.1 dB and
 HRR5 by 0.7 dB at typical. The rest of the gap is open (see the README).
+
+LO ripple from the floating cascode sources
+-------------------------------------------
+The 86 mV of 125 MHz on the differential output (review case T6) was traced with a bank-only
+transient whose switch gates were driven by 50 ps ramps from sources: it gave 88 mV at typical,
+so the drivers were not the cause. With a switch off, its cascode source floats up to the
+output (0.60 V against 0.30 V while on, read from a static-code operating point), and the next
+turn-on pulls that charge out of the output. A single slice stepped between out_p and xd
+(build-time bench, outputs held at vref) moved 5.4 fC on turn-on through the nmos path and
+10.6 fC through the pmos path, which was twice as wide, so the two did not cancel.
+
+First attempt: the switches were moved above one shared cascode per branch. Nothing floats
+there, and the bank-only bench read 7.3 mV with equal nmos and pmos switches. The whole
+circuit then gave 12.3 dB of gain and an HRR3 of 14.6 dB at typical, because the shared
+cascode drain (about 70 fF per slice) carries one output's voltage, RF included, to the next
+output at every steering step. The bank became a sampling mixer whose samples are not
+sine-weighted. The reviewers of that revision found the same (case U1). Reverted.
+
+Second attempt: the first-plan order was kept and the nmos and pmos paths were made equal in
+switch width, with cascodes of 8 and 10 um at 0.3 um, so that the two floating-node charges
+nearly cancel. The net charge per transition fell to 0.7 fC on and 1.1 fC off at typical (0.2
+and 0.4 fC at slow, 1.5 and 1.8 fC at fast), and the bank-only bench read 30 to 40 mV with the
+40 MHz load.
+
+Third attempt: weak always-on bleed devices (0.15/8 um nmos, 0.15/4 um pmos) beside every
+switch, so the off node cannot float far. The bank-only bench read 31.6 mV against 38.7 mV
+without them, and the gain fell by 1.4 dB, so they were not kept. Switches that are themselves
+the cascodes, with gates swinging between the cascode reference and the rail, read 156 mV and
+an HRR3 of 25.8 dB on the same bench, and were not kept either.
+
+The whole circuit with the second attempt reads 26.5 mV at typical, against 20 mV. The
+remaining charge comes from the difference between the nmos and pmos off-transition tails,
+which changes with the corner, so it cannot be trimmed out by sizing. The item stays open.
+
+Replica-fed cascode references with a dead state
+------------------------------------------------
+With the cascode references fed by copies of the replica's devices and the replica's own
+cascodes biased from those references, the operating point settled with vb at 0.08 V: the
+nmos copy that feeds the pmos reference was off, vcp rose towards vdda, and the replica's pmos
+cascodes starved the replica. The replica's cascodes now sit at the rails, so the replica has
+no state that depends on the references.
+
+Latch hold evaluated with the wrong precedence
+----------------------------------------------
+The shared latch-hold include first pulled every slave latch node to 2.0 V and held no code.
+ngspice substitutes a braced parameter expression into a behavioural source as text, without
+brackets, so v(vddd)*{1 - x} became v(vddd)*1 - x. Each braced factor is now in parentheses.
+
+Unit bench balance search lost its vectors
+------------------------------------------
+The secant search for the current into g that balances the slice kept its state in vectors,
+which 'destroy all' removed between operating points, so every iteration failed and the
+margins were read about 1 mV off the balance point. The state is kept in shell variables now.
+
+HRR3 at the fast corner with the 40 MHz load
+--------------------------------------------
+With the load resized for a 40 MHz pole (review case T5) the fast corner read an HRR3 of
+30.4 dB and an HRR5 of 33.6 dB (conversion bench, schematic bank, 8 and 10 um cascodes at
+0.3 um). The slices' output conductance loads each output's RF voltage with a weight that
+follows the code, and the smaller capacitor had raised that voltage. Runs at fast, each with
+one change: a 30 MHz pole 32.5 dB, the old 6 pF load 34.9 dB, 0.4 um cascodes 30.8 dB, no
+common-mode loop 30.3 dB. The cascodes went to 0.5 um at the same W/L (13.3 and 16.7 um), which
+raises the unit gm ro at fast from 169 to 218, and the load back to 6 pF per node. HRR3 at fast
+rose to 38.8 dB and HRR5 to 61.3 dB. The pole is now 12 to 19 MHz over the corners, and the gain
+at 12.5 MHz is about 2 dB lower than with 40 MHz. The larger cascode sources carry more charge,
+so the LO ripple at fast rose to 98 mV.
+
+Driver chains clipped by the extracted wiring
+---------------------------------------------
+The driver chains first sized bit 6 for the estimated 122 fF per net. With the 165 fF that the
+drawn bank extracts, bit 6's first stage grew past the 12 um that the flop output's padding
+inverter tops every bit up to, the padding got a negative width, and ngspice crashed with
+'Parameter MULT is out of bounds'. The padding now tops every flop output up to 16 um.
+
+Operating point at slow
+-----------------------
+With the common-mode loop in place the slow corner's operating point failed in the conversion
+bench: dynamic and true gmin stepping and source stepping all failed, and ngspice stopped. In
+the mismatch bench's code-127 deck the same failures ended in ngspice's transient op, which took
+11 minutes and returned a state that is not the circuit's (output common mode 28 mV below the
+reference, where the loop holds the sensed mean within 8 mV). Every node of the bank's cascode
+sources is high-impedance while its switch is off, and the Newton steps wandered there. Both
+decks now set rshunt = 1 GOhm (1 nA at 1 V, against 20 uA per branch) and the KLU solver;
+dynamic gmin stepping then converges in 33 s and gives the state that typical and fast agree
+with (about 30 mV above the reference at code 127, signoff sim of the bank's mismatch bench).
+
+HRR at slow with floating cascode sources
+-----------------------------------------
+With the schematic bank at slow the conversion bench read an HRR3 of 22 to 23 dB and an HRR5
+of 19 to 20 dB. The off cascode's source is left at whatever the switch leaves it, and at slow
+the cascodes are so slow to recover that each steering step lands a code-dependent charge at
+the output. Bleed devices across each switch (nmos 0.15/2 um gate at vdda, pmos 0.15/1 um
+gate at vssa) keep each off source near its gm drain. A weaker pair (0.15/8 and 0.15/4 um, the
+third LO-ripple attempt above) was not enough at slow. With the present sizes the slow corner
+read 16.1 dB of gain, an HRR3 of 46.6 dB and an HRR5 of 35.5 dB on the schematic bank
+(conversion bench, scratch run s4). The bleeds cost about 1.5 dB of gain.
+
+Unit bench hid negative margins
+-------------------------------
+benches/review/unit.sp gathered the four saturation margins with ngspice's compose, which
+reads its list as expressions, so a negative margin was subtracted from the one before it and
+the minimum that the bench printed was not the least margin. At fast the printed headroom was
+1.3 mV while the pmos cascode sat 7.9 mV inside triode (bench with the bleeds, 0.5 um
+cascodes). The margins now go into the vector one element at a time.
+
+HRR5 at slow with the drawn bank
+--------------------------------
+With the bleeds at 2 um (nmos) and 1 um (pmos) and 0.5 um cascodes, the extracted bank read
+an HRR5 of 33.2 dB at slow against 35, and 40.1 and 39.3 dB of HRR3 at typical and fast
+(conversion bench, signoff sim runs s6/conv). The unit bench then gave a unit gm ro of 77,
+109 and 114 at fast, typical and slow: the off paths' bleeds load the on cascode's source, so
+the cascode no longer multiplies the gm device's output resistance. Runs at slow (fast for
+one), each with one change and the extracted bank:
+
+- bleeds twice as strong (1 um and 0.5 um): gain 14.4 dB, HRR5 32.4 dB;
+- bleeds four times as strong (0.5 um and 0.25 um): gain 12.0 dB, HRR5 32.0 dB;
+- bleeds half as strong (4 um and 2 um): gain 17.0 dB, HRR5 33.7 dB;
+- cascodes at 0.4 um, same W/L: HRR5 36.2 dB at slow, HRR3 35.8 dB at fast;
+- both of the last two: gain 19.6, 17.0 and 18.6 dB, HRR3 36.0, 51.7 and 37.5 dB and HRR5
+  40.5, 36.4 and 48.6 dB at typical, slow and fast; unit gm ro 103, 153 and 169.
+
+The last was kept, with the cascode references resized so that every device keeps at least
+24 mV of saturation margin at every corner (benches/review/unit.sp). The HRR5 margin at slow
+and the HRR3 margin at typical are both near 1 dB.

@@ -54,3 +54,16 @@ def supply_power_mw(time, voltage, current, window=WINDOW):
             f"supply absorbs {-mean * 1e3:.4g} mW; the current must be the "
             "source's own branch current")
     return float(mean * 1e3)
+
+
+def lo_ripple_mv(time, output, window=WINDOW):
+    """Amplitude of the LO tone on the differential output, in mV."""
+    return 1e3 * abs(tone_phasor(time, output, LO_FREQUENCY, *window))
+
+
+def worst_lo_ripple_mv(runs, window=WINDOW):
+    """Largest LO ripple over several (time, output) runs, in mV."""
+    runs = list(runs)
+    if not runs:
+        raise ValueError("no runs to read the LO ripple from")
+    return max(lo_ripple_mv(time, output, window) for time, output in runs)

@@ -100,3 +100,25 @@ def parse_figures(text, names=None, source="text"):
     if missing:
         raise ValueError(f"{source}: no figure for {', '.join(missing)}")
     return figures
+
+
+def defined_subcircuits(path):
+    """Names of the subcircuits that a netlist file defines, lower-cased."""
+    _, text = _read_text(path)
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def schematic_includes(netlist, cells, folder):
+    """.include lines for the cells whose subcircuit the netlist does not define.
+
+    signoff's netlist holds only the blocks that a configuration lists, so a
+    bench adds the schematics of the rest from folder/CELL.sp.
+    """
+    defined = defined_subcircuits(netlist)
+    return "".join(f".include {Path(folder) / cell}.sp\n" for cell in cells
+                   if cell.lower() not in defined)

@@ -18,14 +18,22 @@ mismatch = load("mismatch")
 noise_post = load("noise_post")
 
 
-def weight_log(weights):
-    """ngspice lines as the mismatch deck prints them, for the given bit weights."""
+def weight_log(weights, bleed=0.0):
+    """ngspice lines as the mismatch deck prints them, for the given bit weights.
+
+    bleed is the share of every slice's current that goes to each output it is not steered to.
+    """
+    total = sum(weights)
     lines = []
     for index, (to_p, to_n) in enumerate(mismatch.CONFIGS):
-        rest = sum(w for k, w in enumerate(weights) if k not in (to_p, to_n))
-        lines.append(f"weight {index} vp {-weights[to_p]:.9e}")
-        lines.append(f"weight {index} vn {-weights[to_n]:.9e}")
-        lines.append(f"weight {index} vd {-rest:.9e}")
+        on_p = weights[to_p] if to_p is not None else 0.0
+        on_n = weights[to_n] if to_n is not None else 0.0
+        into_p = (1 - 2 * bleed) * on_p + bleed * (total - on_p)
+        into_n = (1 - 2 * bleed) * on_n + bleed * (total - on_n)
+        into_d = total - into_p - into_n
+        lines.append(f"weight {index} vp {-into_p:.9e}")
+        lines.append(f"weight {index} vn {-into_n:.9e}")
+        lines.append(f"weight {index} vd {-into_d:.9e}")
     return "\n".join(lines)
 
 
@@ -35,10 +43,11 @@ def test_weights_read_back_exactly():
     assert np.allclose(result, weights, rtol=1e-8)
 
 
-def test_bit_zero_comes_from_the_dump_current():
+def test_bleed_baseline_is_taken_off():
     weights = [0.5, 2, 4, 8, 16, 32, 64]
-    result = mismatch.bit_weights(mismatch.parse_weights(weight_log(weights)))
-    assert result[0] == pytest.approx(0.5, rel=1e-8)
+    result = mismatch.bit_weights(mismatch.parse_weights(weight_log(weights, bleed=0.03)))
+    assert np.allclose(result, 0.91 * np.array(weights), rtol=1e-8)
+    assert result[0] == pytest.approx(0.455, rel=1e-8)
 
 
 def test_missing_weight_fails():

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.conversion import (IF_FREQUENCY, RF_TONES, WINDOW, gain_db,
-                             rejection_db, supply_power_mw)
+from meas.conversion import (IF_FREQUENCY, LO_FREQUENCY, RF_TONES, WINDOW, gain_db,
+                             lo_ripple_mv, rejection_db, supply_power_mw,
+                             worst_lo_ripple_mv)
 from meas.ngspice_io import read_wrdata
 from meas.spectrum import tone_phasor
 
@@ -85,3 +86,31 @@ def test_power_with_wrong_current_sign_fails():
     time = np.linspace(0, 110e-9, 5501)
     with pytest.raises(ValueError, match="absorbs"):
         supply_power_mw(time, 1.2, np.full(time.size, 2e-3))
+
+
+def ripple_run(amplitude, seed):
+    """IF of 40 mV with an LO ripple of the given amplitude, settling at 15 ns."""
+    time, _, output = tone_run(RF_TONES[1], 0.04, seed)
+    output = output + amplitude * np.sin(2 * math.pi * LO_FREQUENCY * time + 0.7)
+    return time, output
+
+
+def test_lo_ripple_amplitude():
+    time, output = ripple_run(0.03, seed=5)
+    assert lo_ripple_mv(time, output) == pytest.approx(30, abs=0.05)
+    time, output = ripple_run(0.0, seed=5)
+    assert lo_ripple_mv(time, output) < 0.05
+
+
+def test_worst_lo_ripple_in_both_orders():
+    small, large = ripple_run(0.01, seed=6), ripple_run(0.025, seed=7)
+    assert worst_lo_ripple_mv([small, large]) == pytest.approx(25, abs=0.05)
+    assert worst_lo_ripple_mv([large, small]) == pytest.approx(25, abs=0.05)
+
+
+def test_lo_ripple_without_runs_or_data_fails():
+    with pytest.raises(ValueError):
+        worst_lo_ripple_mv([])
+    time, output = ripple_run(0.01, seed=8)
+    with pytest.raises(ValueError):
+        lo_ripple_mv(time[time < 50e-9], output[time < 50e-9])

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.ngspice_io import parse_figures, read_figures, read_wrdata
+from meas.ngspice_io import (defined_subcircuits, parse_figures, read_figures, read_wrdata,
+                             schematic_includes)
 
 CASES = Path(__file__).parent / "cases"
 KNOWN = CASES / "tran_known.txt"
@@ -104,3 +105,21 @@ def test_garbled_figure_fails(line, message):
 def test_repeated_figure_fails():
     with pytest.raises(ValueError, match="twice"):
         parse_figures("gain_db = 12\ngain_db = 13\n")
+
+
+def test_schematics_only_for_missing_subcircuits(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.SUBCKT Bank g out\nR1 g out 1k\n.ends\n"
+                       ".subckt load out vref\nR1 out vref 1k\n.ends\n")
+    assert defined_subcircuits(netlist) == {"bank", "load"}
+    lines = schematic_includes(netlist, ["bias", "bank", "cmfb", "load"], "/project/cells")
+    assert lines == ".include /project/cells/bias.sp\n.include /project/cells/cmfb.sp\n"
+
+
+def test_schematics_from_missing_or_empty_netlist_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        schematic_includes(tmp_path / "none.spice", ["bank"], "/project/cells")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        schematic_includes(empty, ["bank"], "/project/cells")

@@ -1,0 +1,248 @@
+"""Steering-edge timing, make before break and vddd droop of the slice-switch drivers."""
+
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import conversion, ngspice_io
+
+BITS = 7
+DESTINATIONS = ("p", "n", "d")
+BRANCHES = ("n", "p")
+
+# The bench reaches the switch-gate nets inside the mixer instance
+NETS_IN = "xmix."
+
+
+def net_name(destination, bit, branch):
+    """Switch-gate net of a bit: en_p3 drives nmos switches, en_p_b3 pmos ones."""
+    suffix = "_b" if branch == "p" else ""
+    return f"en_{destination}{suffix}{bit}"
+
+
+def crossings(time, values, level):
+    """Every time values pass level, linearly interpolated, with +1 rising or -1 falling."""
+    above = values >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    low, high = values[index] - level, values[index + 1] - level
+    times = time[index] + (time[index + 1] - time[index]) * low / (low - high)
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def _check_waveforms(time, waveforms):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("time must be 1-D with at least two samples")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise ValueError("time must be finite and increasing")
+    checked = {}
+    for name, values in waveforms.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != time.shape:
+            raise ValueError(f"{name} has shape {values.shape}, time has {time.shape}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} contains NaN or infinity")
+        checked[name] = values
+    return time, checked
+
+
+def clock_edges(time, clock, vdd):
+    """Rising vdd/2 crossings of the clock."""
+    times, direction = crossings(time, clock, vdd / 2)
+    edges = times[direction > 0]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising clock edges, at least two are needed")
+    return edges
+
+
+def destination_at(nets, time, moment, bit, vdd):
+    """Destination that bit's nmos and pmos switch-gate nets select at moment."""
+    chosen = {}
+    for branch in BRANCHES:
+        on = []
+        for destination in DESTINATIONS:
+            high = np.interp(moment, time, nets[net_name(destination, bit, branch)]) > vdd / 2
+            if high == (branch == "n"):
+                on.append(destination)
+        chosen[branch] = on
+    if len(chosen["n"]) != 1 or chosen["n"] != chosen["p"]:
+        raise ValueError(
+            f"bit {bit} at {moment * 1e9:.3f} ns: nmos nets select {chosen['n']}, "
+            f"pmos nets select {chosen['p']}")
+    return chosen["n"][0]
+
+
+def _window(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return time[inside], values[inside]
+
+
+def _crossing(time, values, level, start, stop, rising, last):
+    times, direction = crossings(*_window(time, values, start, stop), level)
+    wanted = times[direction == (1 if rising else -1)]
+    if wanted.size == 0:
+        kind = "rising" if rising else "falling"
+        raise ValueError(f"no {kind} crossing of {level:.4g} V between "
+                         f"{start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return wanted[-1] if last else wanted[0]
+
+
+def overlap_levels(level_n, level_p, vdd, reach=0.9):
+    """Switch levels at which overlap is timed, kept inside reach of the swing.
+
+    At the slow corner the nmos switch's threshold above its source comes within a millivolt
+    of vdd, and the switch already conducts in weak inversion below it, so a net that settles
+    at vdd would never be seen to pass. Such a level is taken at reach of the swing instead.
+    """
+    for name, level in (("level_n", level_n), ("level_p", level_p)):
+        if not 0 < level < vdd:
+            raise ValueError(f"{name} of {level:.4g} V lies outside 0 to {vdd:.4g} V")
+    return min(level_n, reach * vdd), max(level_p, (1 - reach) * vdd)
+
+
+def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
+                 sources=None):
+    """Skew, overlap, delays and droop of one edges run.
+
+    nets maps every switch-gate net name (en_p0 ... en_d_b6) to its waveform. Delays and
+    skew use the vdd/2 crossings. The overlap of a transition is the time from the on-going
+    net passing the switch level to the off-going one passing it, level_n for the nmos nets
+    and level_p for the pmos nets. codes, if given, is the destination of every bit after
+    each clock edge ('p', 'n' or 'd'), and sources maps a bit to its slice's (cn, cp).
+    """
+    for name, level in (("level_n", level_n), ("level_p", level_p)):
+        if not 0 < level < vdd:
+            raise ValueError(f"{name} of {level:.4g} V lies outside 0 to {vdd:.4g} V")
+    names = [net_name(d, k, b) for k in range(BITS) for d in DESTINATIONS for b in BRANCHES]
+    missing = [name for name in names if name not in nets]
+    if missing:
+        raise ValueError(f"no waveform for {', '.join(missing)}")
+    waveforms = {name: nets[name] for name in names}
+    waveforms.update(clock=clock, vddd=vddd)
+    for bit, (cn, cp) in (sources or {}).items():
+        waveforms.update({f"cn{bit}": cn, f"cp{bit}": cp})
+    time, waveforms = _check_waveforms(time, waveforms)
+
+    edges = clock_edges(time, waveforms["clock"], vdd)
+    period = float(np.median(np.diff(edges)))
+    stops = np.append(edges[1:], edges[-1] + period)
+    if stops[-1] > time[-1]:
+        if time[-1] - edges[-1] < period / 2:
+            raise ValueError("the run ends less than half a period after its last clock edge")
+        stops[-1] = time[-1]
+    if codes is not None and len(codes) != len(edges):
+        raise ValueError(f"{len(codes)} codes for {len(edges)} clock edges")
+
+    groups, delays, leads, dips = {}, {}, [], [0.0]
+    bump = 0.0
+    for index, (start, stop) in enumerate(zip(edges, stops)):
+        for bit in range(BITS):
+            before = destination_at(waveforms, time, start, bit, vdd)
+            after = destination_at(waveforms, time, stop, bit, vdd)
+            if codes is not None and after != codes[index][bit]:
+                raise ValueError(f"bit {bit} goes to {after} at clock edge {index + 1}, "
+                                 f"the code asks for {codes[index][bit]}")
+            for destination in DESTINATIONS:
+                if before == after or destination not in (before, after):
+                    for branch in BRANCHES:
+                        _, held = _window(time, waveforms[net_name(destination, bit, branch)],
+                                          start, stop)
+                        rail = vdd if held[0] > vdd / 2 else 0.0
+                        bump = max(bump, float(np.max(np.abs(held - rail))))
+            if before == after:
+                continue
+
+            for branch, level in (("n", level_n), ("p", level_p)):
+                rising_on = branch == "n"
+                on = waveforms[net_name(after, bit, branch)]
+                off = waveforms[net_name(before, bit, branch)]
+                on_mid = _crossing(time, on, vdd / 2, start, stop, rising_on, True)
+                off_mid = _crossing(time, off, vdd / 2, start, stop, not rising_on, True)
+                on_level = _crossing(time, on, level, start, stop, rising_on, False)
+                off_level = _crossing(time, off, level, start, stop, not rising_on, True)
+                leads.append(off_level - on_level)
+                for moment, rising in ((on_mid, rising_on), (off_mid, not rising_on)):
+                    direction = "rise" if rising else "fall"
+                    groups.setdefault((index, branch, direction), []).append(moment)
+                    delays.setdefault((bit, branch, direction), []).append(moment - start)
+
+            if sources and bit in sources:
+                _, cn = _window(time, waveforms[f"cn{bit}"], start, stop)
+                _, cp = _window(time, waveforms[f"cp{bit}"], start, stop)
+                dips += [cn[0] - cn.min(), cp.max() - cp[0]]
+
+    if not leads:
+        raise ValueError("no steering transition in the run")
+    figures = {}
+    for direction in ("rise", "fall"):
+        spreads = [max(times) - min(times) for (_, _, kind), times in groups.items()
+                   if kind == direction and len(times) > 1]
+        figures[f"skew_{direction}_ps"] = 1e12 * max(spreads, default=0.0)
+    figures["skew_ps"] = max(figures["skew_rise_ps"], figures["skew_fall_ps"])
+    figures["overlap_ps"] = 1e12 * min(leads)
+    figures["overlap_max_ps"] = 1e12 * max(leads)
+
+    spread = 0.0
+    for bit in range(BITS):
+        for branch in BRANCHES:
+            for direction in ("rise", "fall"):
+                found = delays.get((bit, branch, direction))
+                if not found:
+                    raise ValueError(f"bit {bit} has no {direction} edge on its "
+                                     f"{'pmos' if branch == 'p' else 'nmos'} nets")
+                suffix = "_b" if branch == "p" else ""
+                figures[f"delay_{direction}{suffix}_ps_{bit}"] = 1e12 * float(np.mean(found))
+                spread = max(spread, max(found) - min(found))
+    figures["delay_spread_ps"] = 1e12 * spread
+
+    _, supply = _window(time, waveforms["vddd"], edges[0], stops[-1])
+    figures["droop_mv"] = 1e3 * (vdd - float(supply.min()))
+    figures["overshoot_mv"] = 1e3 * (float(supply.max()) - vdd)
+    figures["hold_bump_mv"] = 1e3 * bump
+    if sources:
+        figures["source_dip_mv"] = 1e3 * float(max(dips))
+    return figures
+
+
+def _bench_codes(root):
+    spec = importlib.util.spec_from_file_location("edges_codes",
+                                                  root / "benches" / "edges_codes.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return [[module.destination(code, bit) for bit in range(BITS)] for code in module.CODES]
+
+
+def main():
+    root = Path(__file__).resolve().parents[1]
+    rundir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels = ngspice_io.read_figures(rundir / "run.log", ["switch_level_n", "switch_level_p"])
+    level_n, level_p = overlap_levels(levels["switch_level_n"], levels["switch_level_p"], vdd)
+
+    nets = [net_name(d, k, b) for k in range(BITS) for d in DESTINATIONS for b in BRANCHES]
+    data = ngspice_io.read_wrdata(rundir / "edges.txt")
+    wanted = ["v(clk)", "v(vddd)"] + [f"v({NETS_IN}{name})" for name in nets]
+    missing = [name for name in wanted if name not in data]
+    if missing:
+        raise ValueError(f"edges.txt has no {', '.join(missing)}")
+    sources = {bit: (data[f"src_n{bit}"], data[f"src_p{bit}"]) for bit in range(BITS)
+               if f"src_n{bit}" in data and f"src_p{bit}" in data}
+
+    figures = edge_figures(data["time"], data["v(clk)"],
+                           {name: data[f"v({NETS_IN}{name})"] for name in nets}, data["v(vddd)"],
+                           vdd, level_n, level_p,
+                           codes=_bench_codes(root), sources=sources)
+    # mean driver power over the FCW 128 period, clock edges 3 to 11
+    if "i(vddd)" in data:
+        edges = clock_edges(data["time"], data["v(clk)"], vdd)
+        figures["power_mw"] = conversion.supply_power_mw(data["time"], vdd, data["i(vddd)"],
+                                                         window=(edges[2], edges[10]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,14 +13,15 @@ runs from 1.08 to 1.32 V over -20 to 85 C, and takes a 1 GHz clock, a 50 ohm sou
 mid-supply reference.
 
 ```
- rf_in --||--+------------- g -------------+
-        Cc   |                             |
-             Rb (rhigh)          127 slices: nmos and pmos gm devices,
-             |                   each with three switches and three cascodes
-        bias: shorted-inverter     |             |             |
-        replica, vcn, vcp        out_p         out_n           xd
-                                   |             |             |
-                                 Rl, Cl        Rl, Cl        Rl, Cl    (rppd to vref, cmim)
+ rf_in --||--+------------- g ---------------------------+
+        Cc   |                                           |
+             Rb (rhigh)    common-mode loop    127 slices: nmos and pmos gm devices,
+             |             (mean of out_p,     each with three switches, three bleeds
+        bias: replica,      out_n, xd)         and three cascodes
+        vcn, vcp from         |                  |             |             |
+        copies of the  <------+----------------out_p         out_n           xd
+        gm devices                               |             |             |
+                                               Rl, Cl        Rl, Cl        Rl, Cl  (rppd to vref, cmim)
 
  code --> 7 drivers: decode to out_p, out_n, xd, three retiming flops, matched chains
                      --> en_p, en_n, en_d (nmos switches) and en_p_b, en_n_b, en_d_b (pmos)
@@ -33,34 +34,20 @@ devices conduct the same current at every code, and only where that current goes
 input capacitance, the supply current and the gate kickback therefore do not follow the code,
 and turning a slice on and off are mirror images of each other. Each branch switches at the gm
 drain, with nmos switches on the nmos branch and pmos switches on the pmos branch at full gate
-drive, and a cascode behind every switch keeps its destination away from the gm device. No node
-that follows an output ever changes sides. The design review (doc/design_review.rst) explains
-why the planned commutator behind a shared node was dropped.
+drive, and a cascode behind every switch keeps its destination away from the gm device. A weak
+bleed beside every switch keeps the cascode source of an off path near its on level, so a
+turn-on need not first pull that node down from the output's voltage. No node that follows an
+output ever changes sides. The design review (doc/design_review.rst) explains why the planned
+commutator behind a shared node, and later a shared cascode per branch, were dropped.
+
+The output common mode is held by a loop. The three currents into out_p, out_n and xd always
+add up to 127 times the difference of a slice's pmos and nmos currents, whatever the code, so
+their mean voltage measures that imbalance alone. A tail-less nmos pair compares it with vref
+and trims g through the same node that the replica biases.
 
 ## Results
 
-Every figure below is a schematic figure (no block is drawn yet) from one `signoff run
-signoff/mixer.toml` in CI (`.ci/run` in a fresh clone of commit dd773e4), read from its bench
-logs. Open rows and parts are listed in `signoff/pending`.
-
-| Row | Limit | Typical | Slow | Fast | Bench |
-|---|---|---|---|---|---|
-| Conversion gain, pin to differential output | at least 12 dB | 21.2 dB | 18.9 dB | 21.3 dB | conversion |
-| HRR3, 387.5 MHz against 137.5 MHz | at least 35 dB | 50.5 dB | 43.1 dB | 42.2 dB | conversion |
-| HRR5, 637.5 MHz against 137.5 MHz | at least 35 dB | 40.8 dB | 37.1 dB | 44.9 dB | conversion |
-| Analog and driver power | at most 9 mW at typical | 6.05 mW | 3.46 mW | 9.76 mW | conversion |
-| DSB noise figure, .noise estimate at the eight static codes | at most 12 dB at typical | 4.6 dB | | | noise |
-| Weight DNL within 0.5 LSB, 100 samples | 95% of samples at slow | | 100% (worst 0.28 LSB) | | mismatch |
-| Gate bias, vcn, vcp and slice current at their live values | at most 50 us | 32.4 us | 44.2 us | 22.8 us | startup |
-| nco code stream against the reference, 14 FCWs | 0 failures | 0 | | | logic |
-| nco outputs unknown after reset | 0 | 0 | | | logic |
-
-The power row holds at typical only; the other corners are printed by the bench. The start-up
-time is counted from the start of a 10 us supply ramp, with g within 5 mV and the slice current
-within 1% of the operating point that the conversion transient starts from. The noise figure is
-an estimate from .noise at the eight static codes of FCW 128, weighted by dwell, without noise
-folding, because ngspice has no periodic noise analysis. The model rows, the nco's flow rows and
-the extracted bank are not built yet.
+RESULTS_PLACEHOLDER
 
 ## Blocks
 
@@ -68,9 +55,10 @@ the extracted bank are not built yet.
 |---|---|---|
 | coupling | cells/coupling.sp | rf_in g vssa |
 | slice | cells/slice.sp | g out_p out_n xd en_p en_n en_d en_p_b en_n_b en_d_b vcn vcp vdda vssa |
-| bank | cells/bank.sp | g out_p out_n xd, six switch-gate nets per bit, vcn vcp vdda vssa |
+| bank | cells/bank.sp, drawn by layout/bank.py | g out_p out_n xd, six switch-gate nets per bit, vcn vcp vdda vssa |
 | bias | cells/bias.sp | g vcn vcp vdda vssa |
 | load | cells/load.sp | out_p out_n xd vref vssa |
+| cmfb | cells/cmfb.sp | out_p out_n xd vref g vdda vssa |
 | driver | cells/driver.sp | driver_N: m s clk en_p en_n en_d en_p_b en_n_b en_d_b vddd vssd; clkbuf: clk_in clk vddd vssd |
 | mixer | cells/mixer.sp | rf_in out_p out_n vref clk code0..code7 clk_nco vdda vssa vddd vssd |
 | nco | rtl/nco.sv | clk rst_n fcw[9:0] code[7:0] |
@@ -78,32 +66,39 @@ the extracted bank are not built yet.
 The quarter-wave table `rtl/sine_table.svh` is generated by `model/sine_table.py`, which also
 holds the reference nco that the logic bench checks against.
 
+The bank is the only drawn block. `layout/bank.py` places the kit's PCells one at a time in a
+common-centroid array (every bit point-symmetric about the centre cell), with a ring of dummy
+slices and decap rows, and routes each bit's switch-gate nets so that their load grows with the
+bit. `signoff/bank.toml` holds its DRC, LVS and extraction and one row on the bank alone. Every
+whole-circuit bench simulates the extracted bank: `make extract` runs `signoff extract` and then
+`layout/bank_active.py`, which drops the dummy ring (every terminal on one rail, so no current
+and no charge) and keeps exactly parallel fingers as one instance with m, which halves the
+bank's simulated MOS count. `doc/bank_layout.png` is generated from the GDS by
+`layout/bank_image.py` (`make layout-image`).
+
 ## Running it
 
 The project needs `signoff`, the sign-off tool of this flow, and it signs off only what
-`signoff run` ends with SIGNOFF PASS on. It also needs ngspice, Icarus Verilog, Python 3 with
-NumPy, and the kit under `$PDK_ROOT`. On a fresh machine these two commands do all the set-up:
+`signoff run` ends with SIGNOFF PASS on. It also needs ngspice, Icarus Verilog, KLayout, Python 3
+with NumPy, and the kit under `$PDK_ROOT`. On a fresh machine these two commands do all the
+set-up:
 
 ```
-make conversion     # the main job: builds the nco image, runs the conversion bench at typical
+make conversion     # the main job: builds the nco image and the extracted bank, runs the conversion bench at typical
 make test           # installs pytest if it is missing, then runs the tests
 ```
 
-`make signoff` runs the whole sign-off, `make review` the design-review benches, and `make logic`
+`make signoff` runs the whole sign-off, `make review` the design-review benches, `make crossings`
+each block's shortest bench at the crossings of the corners (doc/crossings.rst), and `make logic`
 the nco's own bench. `.ci/run` is what CI runs: set-up, build, tests, and `signoff run` on every
 configuration in `signoff/`.
 
 ## Simulation time
 
-One 100 ns whole-circuit transient (about 2,700 MOS with the drivers, the nco under d_cosim)
-took 11.7, 10.8 and 12.4 CPU minutes at typical, slow and fast in that CI run, against the
-4 minutes of the budget. The conversion bench runs its three tones as three ngspice processes,
-one thread each. The whole `signoff run` spent about 22 minutes of wall time on 8 cores, and
-about 155 CPU minutes (conversion 105, mismatch 38, noise 6, start-up 7), over the 120 of the
-budget. Both stand in `signoff/pending`.
+TIME_PLACEHOLDER
 
 ## Open work
 
-The error model (`model/mixer_model.py`), the nco's OpenROAD flow, the bank layout and the planted
-faults are not built yet, and their rows stand in `signoff/pending` with the rows that are not
+The error model (`model/mixer_model.py`), the nco's OpenROAD flow and their planted faults are not
+built yet, and their rows stand in `signoff/pending` with the rows and review items that are not
 met. Design failures met so far, with their causes and fixes, are in doc/failures.rst.
