@@ -232,3 +232,10 @@ one), each with one change and the extracted bank:
 The last was kept, with the cascode references resized so that every device keeps at least
 24 mV of saturation margin at every corner (benches/review/unit.sp). The HRR5 margin at slow
 and the HRR3 margin at typical are both near 1 dB.
+
+Load pole at fast with the 0.4 um cascodes
+------------------------------------------
+With the 0.4 um cascodes and the weaker bleeds the pole bench read 24.1, 20.7 and 28.3 MHz at
+typical, slow and fast (clean-clone CI run of 3a16964), over the 25 MHz of the load_pole row at
+fast: the narrower cascodes put less drain capacitance on the outputs. The load capacitors went
+from 32 um to 42 um squares, and the pole bench then read 17.1, 14.5 and 21.1 MHz.
