@@ -176,14 +176,17 @@ results table names.
        triode and the unit gm ro fell from 238 to 126.
      - blocks hrr3 at the passives crossing
      - The references now take their current from copies of the bank's gm devices at the DC
-       level of g, which the common-mode loop sets, so no resistor sets them. Every device of
-       the slice keeps a positive margin at every corner and crossing (fast 12.6 mV, typical
-       19.9 mV, slow 26.1 mV, and the crossings in doc/crossings.rst). The unit gm ro is 218,
-       418 and 596 at fast, typical and slow, short of 1500: the inverter bias gives each gm
-       device an overdrive of about half of vdd less the thresholds, so at fast the gm devices
-       and cascodes share 0.66 V with 13 mV to spare, and a longer cascode has no room. The
-       term is measured instead, and the HRR3 it leaves is in the conversion rows (fast is the
-       lowest). Open as unit_gm_ro.
+       level of g, which the common-mode loop sets, so no resistor sets them. Every gm device
+       and cascode of the slice keeps a positive margin at every corner (least 23.5 mV at
+       fast, 30.2 mV at typical, 24.5 mV at slow, unit bench after the fixes below) and at the
+       crossings in doc/crossings.rst. The unit gm ro is 116, 164 and 176 at fast, typical and
+       slow, short of 1500. The inverter bias gives each gm device an overdrive of about half
+       of vdd less the thresholds, so at fast the gm devices and cascodes share 0.66 V; the
+       cascodes are 0.4 um long because 0.5 um cost HRR5 at slow; and the bleeds beside the
+       switches (T6, doc/failures.rst) load the cascode sources. The HRR3 that this leaves is
+       in the conversion rows, lowest at fast and typical with under 1 dB of margin. Open as
+       unit_gm_ro. An earlier version of the unit bench gathered its margins with ngspice's
+       compose, which hid negative margins; that is mended (doc/failures.rst).
      - benches/review/unit.sp at every corner (``make review``) and crossing
        (``make crossings``).
    * - T2
@@ -217,10 +220,11 @@ results table names.
      - the load misses its stated pole
      - The load was resized to 40 MHz with the drains and the extracted wiring counted. That
        cost 8 dB of HRR3 at fast (30.4 dB, see doc/failures.rst), because the larger RF voltage
-       on each output meets the slices' output conductance. The load is now sized for HRR3: 6 pF
-       per node and a pole of 12 to 19 MHz over the corners, 2 dB of gain at 12.5 MHz below a
-       40 MHz pole. The pole bench prints the lower pole of codes 0 and 127, and the row
-       load_pole holds it between 10 and 25 MHz.
+       on each output meets the slices' output conductance. The load is now sized for HRR3: two
+       32 um cmim per node, and with the 0.4 um cascodes a pole of 24.1, 20.7 and 28.3 MHz at
+       typical, slow and fast (CI run). The pole bench prints the lower pole of codes 0 and
+       127, and the row load_pole asks for 10 to 25 MHz; it misses at fast and is open,
+       because 42 um capacitors, which meet it, cost HRR5 at slow (doc/failures.rst).
      - pole bench at every corner, CI run.
    * - T6
      - 86, 46 and 110 mV of differential 125 MHz on the outputs, from the cascode source that
@@ -231,8 +235,8 @@ results table names.
        of equal switch size, whose charges nearly cancel, are kept, and bleed devices across
        every switch (added later for the HRR at slow, see doc/failures.rst) hold each off
        cascode source near its gm drain. The conversion bench prints lo_ripple_mv at every
-       corner; it is still over 20 mV, because the 0.5 um cascodes that HRR3 needs carry more
-       charge. Open as lo_ripple.
+       corner; it is still over 20 mV (41.2, 21.5 and 48.7 mV at typical, slow and fast, CI
+       run), because the long cascodes that HRR3 needs carry charge. Open as lo_ripple.
      - conversion bench (lo_ripple_mv), CI run.
    * - R11, R14
      - Driver edges: 19 to 30 ps of bit-to-bit skew, 20 to 60 mV of vddd droop, make before
@@ -242,7 +246,8 @@ results table names.
        every bit. Each chain keeps the same fanout per stage, sized for the bit's extracted
        wiring. Undamped MOS decoupling sits in every driver and a damped bank at the top level.
        The edges bench, read by meas/edges.py, prints skew, overlap and droop at every corner;
-       overlap and droop meet their rows, skew does not (edge_skew is open).
+       overlap (31.8 to 33.7 ps) and droop (5.7 to 8.3 mV) meet their rows, skew (14.2, 22.2
+       and 10.6 ps at typical, slow and fast, CI run) does not (edge_skew is open).
      - edges bench at every corner, CI run.
 
 Third review

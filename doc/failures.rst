@@ -193,6 +193,12 @@ sources is high-impedance while its switch is off, and the Newton steps wandered
 decks now set rshunt = 1 GOhm (1 nA at 1 V, against 20 uA per branch) and the KLU solver;
 dynamic gmin stepping then converges in 33 s and gives the state that typical and fast agree
 with (about 30 mV above the reference at code 127, signoff sim of the bank's mismatch bench).
+The shunts are not free: ngspice also hangs one on every internal node of the kit's OSDI
+devices, so the 254 gm gates draw about 117 nA from g, and the cascode gates a few hundred nA
+from vcn and vcp. In the common-mode deck and the conversion bench the loop trims g and takes
+up the first. In the weights deck, where g hangs on the replica through 100 kohm, a trial with
+the shunts moved g by 19 mV and vcn by 0.31 V at slow, so that deck keeps the default solver
+settings but for KLU. The shift of vcn and vcp in the conversion bench was not measured.
 
 HRR at slow with floating cascode sources
 -----------------------------------------
@@ -238,4 +244,11 @@ Load pole at fast with the 0.4 um cascodes
 With the 0.4 um cascodes and the weaker bleeds the pole bench read 24.1, 20.7 and 28.3 MHz at
 typical, slow and fast (clean-clone CI run of 3a16964), over the 25 MHz of the load_pole row at
 fast: the narrower cascodes put less drain capacitance on the outputs. The load capacitors went
-from 32 um to 42 um squares, and the pole bench then read 17.1, 14.5 and 21.1 MHz.
+from 32 um to 42 um squares, and the pole bench then read 17.1, 14.5 and 21.1 MHz. The
+clean-clone CI run of e98de8e then read HRR3 42.1, 49.0 and 39.2 dB and HRR5 36.9, 34.5 and
+43.5 dB at typical, slow and fast: HRR3 gained at typical and fast, but HRR5 at slow fell below
+35 dB. The 5th-harmonic response at slow comes from several terms of similar size whose sum
+moves with the output node's phase at 637.5 MHz, and there was no time left in this session
+to search between the two sizes with the conversion bench at three corners. The 32 um
+capacitors were put back, which meets every row of the specification (CI run of 3a16964), and
+the project's load_pole row stays open at fast with 28.3 MHz against 25.

@@ -47,7 +47,46 @@ and trims g through the same node that the replica biases.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+All figures below are from the clean-clone CI run of commit 3a16964 (`.ci/run`, spec/values.csv
+of build/signoff/mixer), with every block on its schematic but the bank, which is simulated from
+its extracted layout (capacitance only, dummy ring left out). signoff labels these rows "on the
+schematic" because the other blocks are not drawn. The design is the same in the later
+commits: the load capacitors were enlarged in e98de8e and put back (doc/failures.rst), and
+otherwise only comments, documents and the review benches changed.
+
+| Row | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| Conversion gain, pin to differential baseband | at least 12 dB | 19.6 dB | 16.97 dB | 18.84 dB | conversion |
+| HRR3, 387.5 MHz against 137.5 MHz | at least 35 dB | 35.62 dB | 53.25 dB | 35.2 dB | conversion |
+| HRR5, 637.5 MHz against 137.5 MHz | at least 35 dB | 40.4 dB | 38.25 dB | 46.4 dB | conversion |
+| Analog and driver power | at most 9 mW at typical | 6.649 mW |  |  | conversion |
+| DSB noise figure, .noise estimate at the eight static codes | at most 12 dB at typical | 6.456 dB |  |  | noise |
+| Weight DNL within 0.5 LSB, 100 samples | 95% of samples at slow |  | 100% |  | mismatch |
+| Weight DNL without mismatch (project row) | at most 0.5 LSB | 3e-05 LSB | 6e-05 LSB | 0.00022 LSB | mismatch |
+| Bias start-up (see below) | at most 50 us | 14.28 us | 24.05 us | 11 us | startup |
+| Output node pole (project row) | 10 to 25 MHz | 24.1 MHz | 20.72 MHz | 28.27 MHz | pole |
+| Common-mode loop phase margin (project row) | at least 45 deg | 86.62 deg | 90.16 deg | 88.92 deg | cmloop |
+| Bit-to-bit steering-edge skew (project row) | at most 4 ps | 14.15 ps | 22.15 ps | 10.55 ps | edges |
+| Make-before-break lead at the switch threshold (project row) | at least 0 ps | 32.4 ps | 33.69 ps | 31.75 ps | edges |
+| vddd droop on the driver pulses (project row) | at most 10 mV | 6.869 mV | 5.733 mV | 8.282 mV | edges |
+| nco code-stream mismatches | 0 | 0 |  |  | logic |
+| nco outputs unknown after reset | 0 | 0 |  |  | logic |
+
+The power row holds at typical only; the bench prints 3.90 and 10.96 mW at slow and fast. The
+start-up time is counted from the start of a 10 us supply ramp until g, vcn and vcp are within
+5 mV, the bank's analog supply current within 1% and the mean of out_p, out_n and xd within
+5 mV of the operating point that the conversion transient starts from; it measures the bank's
+own current and the output common mode, not the replica. The noise figure is a .noise
+estimate at the eight static codes, weighted by dwell, without noise folding. The same run
+printed an LO ripple of 41.2, 21.5 and 48.7 mV on the differential output (lo_ripple_mv,
+typical, slow, fast) and an output common mode at code 127 between 12.4 and 35.0 mV above vref
+over the 100 mismatch samples (cm127_mv), with a worst sample DNL of 0.27 LSB.
+
+Rows that are not met, and rows of the specification that are not built, stand in
+signoff/pending with their figures: the model and flow rows, the edge skew, the load pole at
+fast, the unit gm ro, the LO ripple and two review cases. `signoff run signoff/mixer.toml`
+therefore ends in SIGNOFF OPEN, not PASS; `signoff run signoff/bank.toml` ends in SIGNOFF PASS
+(DRC clean, LVS match, area 88,281 um2).
 
 ## Blocks
 
@@ -95,7 +134,26 @@ configuration in `signoff/`.
 
 ## Simulation time
 
-TIME_PLACEHOLDER
+CPU minutes of the clean-clone CI run of 3a16964, on 8 cores, from each run folder's start and
+end times (conversion: the three tones run in parallel, and the bench prints the CPU time of
+each tone's transient, 15.8 to 16.8 minutes):
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| conversion | 3 corners, 3 tones each | 145 |
+| mismatch | 100 samples at slow, 3 nominal | 164 |
+| edges | 3 | 12.9 |
+| startup | 3 | 5.5 |
+| noise | 1 | 4.2 |
+| cmloop | 3 | 2.8 |
+| pole | 3 | 2.5 |
+| logic | 1 | under 0.1 |
+| bank sign-off: DRC, LVS, extraction, nominal DNL at 3 corners, layout fault | | 4.3 |
+| mixer faults: the bank wiring slip, rebuilt and rerun | | 2.1 |
+
+The whole of `.ci/run`, set-up and build included, took 43.1 minutes of wall time (284 CPU
+minutes). A crossings run (`make crossings`) was going on beside it at the lowest scheduling
+priority, so the figure is an upper bound; the closing run of the session is the check.
 
 ## Open work
 
