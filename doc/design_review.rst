@@ -178,7 +178,7 @@ results table names.
      - The references now take their current from copies of the bank's gm devices at the DC
        level of g, which the common-mode loop sets, so no resistor sets them. Every gm device
        and cascode of the slice keeps a positive margin at every corner (least 23.5 mV at
-       fast, 30.2 mV at typical, 24.5 mV at slow, unit bench after the fixes below) and at the
+       fast, 30.2 mV at typical, 24.5 mV at slow, unit bench of make review) and at the
        crossings in doc/crossings.rst. The unit gm ro is 116, 164 and 176 at fast, typical and
        slow, short of 1500. The inverter bias gives each gm device an overdrive of about half
        of vdd less the thresholds, so at fast the gm devices and cascodes share 0.66 V; the
@@ -198,8 +198,10 @@ results table names.
        xd, which carries 127 (Ip - In) whatever the code, and a tail-less nmos pair with a pmos
        mirror trims g. Its phase margin is a row (cm_loop_phase) at every corner. A 30 mV step
        with a 1 ns edge still takes the outputs out of saturation until the loop, with a unity
-       gain of 0.8 to 1.3 MHz, has pulled g back, in 0.6 to 0.9 us against microseconds before.
-       The output common mode at code 127 is printed for every mismatch sample (cm127_mv).
+       gain of 0.8 to 1.3 MHz, has pulled g back, in 0.6 to 0.9 us against microseconds before
+       (step bench on the revision with 0.5 um cascodes and no bleeds; it was not rerun on the
+       present slice). The output common mode at code 127 is printed for every mismatch sample
+       (cm127_mv): 12.4 to 35.0 mV above vref over the 100 samples at slow, CI run.
      - benches/supplystep.sp at slow and fast (``make review``); cmloop bench in CI; mismatch
        bench (cm127_mv, out127_mv).
    * - T3

@@ -152,8 +152,9 @@ each tone's transient, 15.8 to 16.8 minutes):
 | mixer faults: the bank wiring slip, rebuilt and rerun | | 2.1 |
 
 The whole of `.ci/run`, set-up and build included, took 43.1 minutes of wall time (284 CPU
-minutes). A crossings run (`make crossings`) was going on beside it at the lowest scheduling
-priority, so the figure is an upper bound; the closing run of the session is the check.
+minutes) in that run, with a crossings run going on beside it at the lowest scheduling
+priority, and 44.4 minutes (294 CPU minutes) alone in the clean-clone run of 3f5b931, which
+printed the same figures to the last digit. That is within 45 minutes by less than a minute.
 
 ## Open work
 
