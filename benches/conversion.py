@@ -27,7 +27,9 @@ RRF rf_src rf_in 50
 
 * 1 nS from every node to ground lets the slow corner's operating point converge: at -20 C the
 * cascode sources behind off switches leak too little to be solved. Over the 100 ns run the
-* shunt moves at most 50 aC on a node, 1% of what one steering transition moves there.
+* shunt moves at most 50 aC on a node, 1% of what one steering transition moves there. ngspice
+* also hangs it on the kit devices' internal nodes, so the gm gates draw about 117 nA from g,
+* which the common-mode loop takes up (doc/failures.rst).
 .options method=gear klu rshunt=1e9
 .control
 set wr_singlescale

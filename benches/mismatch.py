@@ -84,7 +84,7 @@ def gate_levels(to_p, to_n, vdd):
     return levels
 
 
-def write_deck(path, header, netlist, vdd):
+def write_deck(path, header, netlist, schematics, vdd):
     nets = "\n+ ".join(" ".join(f"{n}{k}" for k in range(7)) for n in NETS)
     first = gate_levels(*CONFIGS[0], vdd)
     sources = "\n".join(f"V{name} {name} 0 {value}" for name, value in first.items())
@@ -96,7 +96,6 @@ def write_deck(path, header, netlist, vdd):
         for out in ("vp", "vn", "vd"):
             runs.append(f"let w = real(i({out}))")
             runs.append(f'echo "weight {index} {out} $&w"')
-    schematics = ngspice_io.schematic_includes(netlist, AROUND_BANK, ROOT / "cells")
     path.write_text(DECK.format(header=header, netlist=netlist, schematics=schematics, vdd=vdd,
                                 half=vdd / 2, nets=nets, sources=sources,
                                 runs="\n".join(runs)))
@@ -141,12 +140,12 @@ def main():
     rundir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    schematics = ngspice_io.schematic_includes(netlist, AROUND_BANK, ROOT / "cells")
     deck = rundir / "weights.sp"
-    write_deck(deck, header, netlist, vdd)
+    write_deck(deck, header, netlist, schematics, vdd)
     bits = bit_weights(parse_weights(run_deck(deck, rundir)))
 
     deck = rundir / "common_mode.sp"
-    schematics = ngspice_io.schematic_includes(netlist, AROUND_BANK, ROOT / "cells")
     deck.write_text(COMMON_MODE_DECK.format(header=header, netlist=netlist, root=ROOT,
                                             schematics=schematics, vdd=vdd, half=vdd / 2))
     common_mode = ngspice_io.parse_figures(run_deck(deck, rundir), ["cm127_mv", "out127_mv"],
