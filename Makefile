@@ -4,7 +4,7 @@ IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale -I rtl
 CONFIG = signoff/mixer.toml
 CORNER ?= typical
 
-.PHONY: all rtl logic cosim conversion signoff review crossings layout extract layout-image test setup clean
+.PHONY: all rtl logic flow cosim conversion signoff review common-mode crossings layout extract layout-image plots test setup clean
 
 all: rtl cosim extract
 
@@ -15,6 +15,10 @@ rtl:
 
 logic: rtl
 	$(PYTHON) benches/logic.py
+
+# The nco through the stock flow; it also rewrites benches/nco_tco.inc for the benches' bridges
+flow: rtl
+	$(PYTHON) benches/flow.py --write-tco
 
 cosim: rtl
 	mkdir -p build/cosim
@@ -37,7 +41,16 @@ review: cosim
 	signoff sim $(REVIEW) supplystep --corner fast --out build/review/supplystep_fast
 	signoff sim $(REVIEW) cin --corner typical --out build/review/cin_typical
 	signoff sim $(REVIEW) tgate --corner slow --out build/review/tgate_slow
+	signoff sim $(REVIEW) twotone --corner typical --out build/review/twotone_typical
+	signoff sim $(REVIEW) edges --corner slow --samples 10 -j 4 \
+		--out build/review/edges_mismatch_slow
+	$(PYTHON) benches/review/driver_mismatch.py
 	$(PYTHON) benches/review/commutator.py
+
+# Output common mode at code 127 over the 100 mismatch samples at slow, with the weights
+common-mode: extract
+	COMMON_MODE_SAMPLES=1 signoff sim $(CONFIG) mismatch --corner slow --samples 100 -j 6 \
+		--out build/review/common_mode
 
 # Crossings of the corners, each block's shortest bench once, and the conversion at the
 # worst crossing (CROSSING)
@@ -66,6 +79,12 @@ extract: layout
 # The layout picture in the docs
 layout-image: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank_image.py
+
+# Datasheet plots and results table from the last sign-off run (RUN_NAME names it in the table)
+RUN_NAME ?= run of the working tree
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py build/signoff/mixer/spec --name "$(RUN_NAME)"
 
 # Tests
 setup:

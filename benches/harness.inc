@@ -29,7 +29,7 @@ RRST rst_src rst_n 50
 RHI vddd fcw_hi 50
 RLO vssd fcw_lo 50
 
-* tco is the nco clock-to-output, an estimate until the flow reports it
+* The conversion bench replaces the tco estimate with the flow's clock-to-output for the corner
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tedge} t_fall={tedge}
 .model nco_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/nco_cosim.vvp"] delay={tco}

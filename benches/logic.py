@@ -4,6 +4,7 @@
 import argparse
 import os
 import pathlib
+import random
 import re
 import shutil
 import subprocess
@@ -19,6 +20,17 @@ FCWS = (128, 127, 120, 1, 511, 0, 2, 3, 64, 256, 341, 512, 640, 1023)
 # FCW 1 needs a whole phase turn plus the pipeline
 CYCLES = 1100
 
+# fcw writes while running, as (fcw, cycles) runs
+WRITES = (
+    ((127, 300), (120, 300), (1, 1100)),
+    ((1, 700), (1023, 5), (3, 200), (512, 1), (341, 300)),
+)
+
+# Random writes, some a cycle apart, with values that ripple a carry through every piece
+RANDOM_SEED = 2
+RANDOM_CYCLES = 4000
+CARRY_VALUES = (1, 3, 255, 511, 513, 1023)
+
 TOOL_TIMEOUT = 300
 
 
@@ -26,15 +38,33 @@ class BenchError(Exception):
     pass
 
 
-def write_cases(path, fcws=FCWS, cycles=CYCLES):
+def random_writes(seed=RANDOM_SEED, cycles=RANDOM_CYCLES):
+    generator = random.Random(seed)
+    runs = []
+    while sum(length for _, length in runs) < cycles:
+        value = generator.choice((generator.randrange(1 << sine_table.PHASE_BITS),
+                                  generator.choice(CARRY_VALUES)))
+        runs.append((value, generator.choice((1, 2, 3, generator.randrange(4, 60)))))
+    return tuple(runs)
+
+
+def schedules():
+    """The fcw on every rising edge of each case."""
+    cases = [[fcw] * CYCLES for fcw in FCWS]
+    cases += [[fcw for fcw, length in runs for _ in range(length)]
+              for runs in (*WRITES, random_writes())]
+    return cases
+
+
+def write_cases(path, cases):
     """Write the reference streams for nco_tb and return the number of cycles written."""
     lines = []
-    for fcw in fcws:
-        stream = sine_table.code_stream(fcw, cycles)
-        lines.append(f"{fcw} {len(stream)}")
-        lines += [f"{code:02x}" for code in stream]
+    for fcws in cases:
+        codes = sine_table.nco_codes(fcws)
+        lines.append(f"{len(codes)} {sine_table.first_code_edge(codes)}")
+        lines += [f"{fcw:03x} {code:02x}" for fcw, code in zip(fcws, codes)]
     path.write_text("\n".join(lines) + "\n")
-    return len(fcws) * cycles
+    return sum(map(len, cases))
 
 
 def run(command, log):
@@ -52,7 +82,8 @@ def run(command, log):
 
 def compile_bench(top, sources, output, work):
     run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"),
-         "-s", top, "-o", str(output), *map(str, sources)], work / f"{top}.compile.log")
+         "-I", str(ROOT / "tb"), "-s", top, "-o", str(output), *map(str, sources)],
+        work / f"{top}.compile.log")
 
 
 def figure(text, name, source):
@@ -64,13 +95,15 @@ def figure(text, name, source):
 
 
 def stream_failures(work, rtl):
-    cases = work / "cases.txt"
-    expected_cycles = write_cases(cases)
+    cases = schedules()
+    cases_path = work / "cases.txt"
+    expected_cycles = write_cases(cases_path, cases)
     binary = work / "nco_tb.vvp"
     compile_bench("nco_tb", [ROOT / "tb" / "nco_tb.sv", rtl], binary, work)
-    text = run(["vvp", "-n", str(binary), f"+cases={cases}"], work / "nco_tb.log")
+    text = run(["vvp", "-n", str(binary), f"+cases={cases_path}"], work / "nco_tb.log")
 
-    if figure(text, "cases", "nco_tb") != len(FCWS) or figure(text, "cycles", "nco_tb") != expected_cycles:
+    if (figure(text, "cases", "nco_tb") != len(cases)
+            or figure(text, "cycles", "nco_tb") != expected_cycles):
         raise BenchError("nco_tb did not run every case and cycle")
     return figure(text, "failures", "nco_tb")
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas import ngspice_io, weights  # noqa: E402
+from model import driver_mismatch, mixer_model  # noqa: E402
 
 # The first configuration steers every bit to xd. The bleeds beside the switches then put the
 # same small current on out_p and out_n in every configuration, and that baseline is taken off.
@@ -48,15 +49,8 @@ COMMON_MODE_DECK = """* bank outputs at code 127 with the common-mode loop
 .include {root}/benches/static_bank.inc
 * op: gmin and source stepping fail at slow without the shunts (doc/failures.rst)
 .options klu rshunt=1e9
-VDDA vdda 0 {vdd}
-VSSA vssa 0 0
-VREF vref 0 {half}
+.include {root}/benches/static_loop.inc
 VRF rf_src 0 0
-RRF rf_src rf_in 50
-XCPL rf_in g vssa coupling
-XBIAS g vcn vcp vdda vssa bias
-XLOAD out_p out_n xd vref vssa load
-XCMFB out_p out_n xd vref g vdda vssa cmfb
 .control
 op
 let cm127_mv = ((v(out_p) + v(out_n))/2 - v(vref))*1e3
@@ -67,6 +61,9 @@ print cm127_mv out127_mv
 """
 
 NETS = ["en_p", "en_n", "en_d", "en_p_b", "en_n_b", "en_d_b"]
+
+# Model HRR3 that a sample must reach
+MODEL_HRR3_MIN_DB = 38.0
 
 # Blocks that the decks need beside the bank. The bank's own configuration lists none of them.
 AROUND_BANK = ["bias", "coupling", "load", "cmfb", "bank"]
@@ -84,7 +81,8 @@ def gate_levels(to_p, to_n, vdd):
     return levels
 
 
-def write_deck(path, header, netlist, schematics, vdd):
+def write_deck(path, header, netlist, schematics, vdd, extra=None, elements=""):
+    """The weights deck; extra maps a configuration's index to more control lines for it."""
     nets = "\n+ ".join(" ".join(f"{n}{k}" for k in range(7)) for n in NETS)
     first = gate_levels(*CONFIGS[0], vdd)
     sources = "\n".join(f"V{name} {name} 0 {value}" for name, value in first.items())
@@ -96,8 +94,9 @@ def write_deck(path, header, netlist, schematics, vdd):
         for out in ("vp", "vn", "vd"):
             runs.append(f"let w = real(i({out}))")
             runs.append(f'echo "weight {index} {out} $&w"')
+        runs += (extra or {}).get(index, [])
     path.write_text(DECK.format(header=header, netlist=netlist, schematics=schematics, vdd=vdd,
-                                half=vdd / 2, nets=nets, sources=sources,
+                                half=vdd / 2, nets=nets, sources=sources + elements,
                                 runs="\n".join(runs)))
 
 
@@ -145,19 +144,36 @@ def main():
     write_deck(deck, header, netlist, schematics, vdd)
     bits = bit_weights(parse_weights(run_deck(deck, rundir)))
 
-    deck = rundir / "common_mode.sp"
-    deck.write_text(COMMON_MODE_DECK.format(header=header, netlist=netlist, root=ROOT,
-                                            schematics=schematics, vdd=vdd, half=vdd / 2))
-    common_mode = ngspice_io.parse_figures(run_deck(deck, rundir), ["cm127_mv", "out127_mv"],
-                                           source=str(deck))
+    # The common-mode deck runs at the nominal corners. Over the 100 samples it would add a
+    # third to the bench's CPU time in CI, so 'make common-mode' runs it there on request.
+    sample = "_mismatch" in Path(header).read_text()
+    common_mode = None
+    if not sample or os.environ.get("COMMON_MODE_SAMPLES") == "1":
+        deck = rundir / "common_mode.sp"
+        deck.write_text(COMMON_MODE_DECK.format(header=header, netlist=netlist, root=ROOT,
+                                                schematics=schematics, vdd=vdd))
+        common_mode = ngspice_io.parse_figures(run_deck(deck, rundir),
+                                               ["cm127_mv", "out127_mv"], source=str(deck))
+
+    # The sample's own weights and a draw of the drivers' delay mismatch. The corner's
+    # systematic terms (edges, unit admittance, loads) are not simulated per sample.
+    delays = np.zeros((7, 2, 2))
+    if sample:
+        delays = driver_mismatch.draw(int(os.environ["SIGNOFF_SEED"]))
+    bank = mixer_model.Bank(weights=bits, delays=delays)
+    model_hrr3 = mixer_model.hrr_db(bank, 128, 3)
+
     dnl, code = weights.worst_dnl(bits)
     unit = bits.sum() / 127
     print(f"unit_gm_us = {unit * 1e6:.4f}")
     print(f"dnl_lsb = {dnl:.5f}")
     print(f"dnl_code = {code}")
     print(f"dnl_pass = {weights.dnl_pass(dnl)}")
-    print(f"cm127_mv = {common_mode['cm127_mv']:.3f}")
-    print(f"out127_mv = {common_mode['out127_mv']:.3f}")
+    print(f"model_hrr3_db = {model_hrr3:.3f}")
+    print(f"model_hrr3_pass = {int(model_hrr3 >= MODEL_HRR3_MIN_DB)}")
+    if common_mode:
+        print(f"cm127_mv = {common_mode['cm127_mv']:.3f}")
+        print(f"out127_mv = {common_mode['out127_mv']:.3f}")
 
 
 if __name__ == "__main__":

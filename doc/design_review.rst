@@ -215,8 +215,15 @@ results table names.
    * - T4
      - Per-sample driver benches for the model would cost 29 to 273 CPU minutes.
      - costs CI time
-     - Belongs to the error model, which is not built yet.
-     - pending (model).
+     - The mismatch bench's model takes each sample's weights from its own DC deck and draws
+       the drivers' delay mismatch from the kit's threshold mismatch (model/driver_mismatch.py,
+       2.1 to 2.3 ps per bit's handover at slow). The check run of the edges bench over 10
+       mismatch samples at slow read 2.7 to 4.5 ps, 1.3 to 2.0 times the drawn term
+       (benches/review/driver_mismatch.py, ``make review``). The term is kept as it is: a
+       random skew of 4 ps alone leaves at least 51 dB of model HRR3 in 95% of 200 draws, so
+       it moves a sample near 38 dB by well under 1 dB. Per-sample edges and the
+       corner's systematic terms are not simulated, see signoff/pending (model_sample_terms).
+     - mismatch bench; review run of the edges bench with 10 samples.
    * - T5
      - The cascode drains put the output pole near 21 MHz against the stated 40 MHz.
      - the load misses its stated pole
@@ -330,3 +337,75 @@ typical. The slice went back to the first-plan order, and the rest of the revisi
      - figures off-bias
      - Not mended in this revision; the conversion window starts at 20 ns as before.
      - pending with the model work.
+
+Review of the nco pipelining
+----------------------------
+
+The nco missed 1 GHz at the slow library by 1.42 ns in a quick synthesis, so its accumulator
+and table were to be pipelined. The plan (accumulator in two 5-bit halves with a registered
+carry, table in two 128-entry halves, code constrained with set_output_delay, bridges carrying
+the flow's clock-to-output) was reviewed before it was written, by a reviewer who had only the
+specification and the plan. The reviewer checked the pipeline against the old nco in a
+cycle-by-cycle model of its own (FCW 128, 127, 120, 1 and writes while running) and scaled the
+slack figures from the -1.42 ns; those are estimates, not runs. Seven faults were kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - About 0.45 ns of logic fits a stage at the slow library. The 5-bit halves land near
+       -0.5 ns and the 128-entry table halves near -1.2 ns.
+     - blocks flow_setup
+     - Built with five 2-bit accumulator pieces whose carries are registered, each a cycle
+       behind the one below, and 32 sub-tables of 8 entries with one-hot 4:1 and 8:1 selects.
+       A quick synthesis put every stage within 0.77 ns at the slow library with the 5%
+       derate.
+     - flow bench (setup_slack_ns), see below.
+   * - V2
+     - fcw enters the first adder straight from the port, and a write can tear between the
+       halves into a lasting phase offset.
+     - blocks flow_setup, costs I/Q matching
+     - fcw is registered in the nco, and every piece reads its own delayed copy of that
+       register, so a write reaches every piece on the same phase step.
+     - logic bench, writes while running (127 to 120 to 1, and a seeded random run).
+   * - V3
+     - The output delay counted only the driver flop's setup. The nco's clock pin and the
+       driver flops share clk_nco, so the nco's own clock tree delays its code against the
+       capture edge, and the plan left out the hold side.
+     - chip fails while CI passes
+     - code[7:0] carries set_output_delay of the driver flop's setup (-max) and hold (-min)
+       against the ideal clock at the nco's clock port, with a load on each bit.
+     - flow bench (setup_slack_ns, hold_slack_ns).
+   * - V4
+     - The flow times only the slow and fast libraries, so the typical corner's bridge had no
+       clock-to-output.
+     - blocks conversion at typical
+     - The flow bench also times the routed nco at the typical library.
+       benches/nco_tco.inc holds the three figures, and the conversion bench fails when its
+       corner's figure is missing.
+     - tests/test_conversion_bench.py.
+   * - V5
+     - FCW 128 never exercises the low accumulator pieces or their carries.
+     - chip fails off FCW 128 while CI passes
+     - The logic bench runs FCW 1 for 1100 cycles, 120, 127, 128 and eleven more words, and
+       writes while running.
+     - logic bench; a test shows that a lost low carry passes at FCW 128 alone and fails at
+       FCW 1.
+   * - V6
+     - The latency could be read as 3, 4 or 5 edges, and a fitted latency hides a slip.
+     - hides a fault
+     - The latency is a constant (LATENCY = 12 edges from the release of reset to the first
+       non-zero code) and the bench checks the first code's edge against it.
+     - logic bench, first-code check.
+   * - V7
+     - The release of the asynchronous reset is not constrained, and pieces that leave reset
+       an edge apart keep a phase offset.
+     - costs I/Q matching
+     - A two-flop synchronizer releases every register on the clock.
+     - flow bench (recovery checks are part of the setup slack).

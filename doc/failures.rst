@@ -252,3 +252,23 @@ moves with the output node's phase at 637.5 MHz, and there was no time left in t
 to search between the two sizes with the conversion bench at three corners. The 32 um
 capacitors were put back, which meets every row of the specification (CI run of 3a16964), and
 the project's load_pole row stays open at fast with 28.3 MHz against 25.
+
+Model HRR3 against the transistors
+----------------------------------
+The error model holds the bank's measured bit weights, the steering edges read from the
+conversion transient, the output node impedance, the input transfer and the unit admittance
+step (the change of an output's admittance per unit whose path to it is on). With the
+parameter decks of this revision it read 31.1, 32.7 and 34.1 dB of HRR3 at typical, slow and
+fast, against 35.6, 53.3 and 35.2 dB on transistors (the parameter decks run alone, the
+transistor figures from the CI run of 3a16964, the same circuit). Without the unit admittance
+term the model reads 60 to 61 dB at every corner, the code table's 61.1 dB less the edge
+timing, so that term carries the model's whole error. At 137.5 MHz it is 3.3 + 4.6j uS per
+unit at slow and 4.2 + 5.8j uS at typical, against a unit gm of 143 and 221 uS: the on path
+looks into the cascode's source node through the switch, and the off path sees the bleed. The
+common-mode voltage that the 3rd-harmonic tone leaves on out_p and out_n at 137.5 MHz (through
+the steering waveform's 2nd harmonic) is mixed to the IF by that code-dependent admittance. The
+transistor runs agree with the model at fast and within 4.6 dB at typical, but at slow they
+reject far better than the model. The cause is not found: a term that the model leaves out
+(the charge moved at each steering transition, which also makes the LO ripple, is the first
+suspect, and the ripple is smallest at slow) may cancel the admittance term there. The
+model_agreement row stays open.

@@ -10,8 +10,9 @@ LO_FREQUENCY = 125e6
 IF_FREQUENCY = 12.5e6
 RF_TONES = {1: 137.5e6, 3: 387.5e6, 5: 637.5e6}
 
-# One IF period, and 11, 31 and 51 periods of the three RF tones
-WINDOW = (20e-9, 100e-9)
+# One IF period, and 11, 31 and 51 periods of the three RF tones. The nco's first code reaches
+# the bank at about 15 ns, so the window leaves two load time constants after it.
+WINDOW = (30e-9, 110e-9)
 
 
 def gain_db(time, pin, output, rf_frequency, if_frequency=IF_FREQUENCY,

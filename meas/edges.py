@@ -7,11 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
+from model import mixer_model
+
 from . import conversion, ngspice_io
 
 BITS = 7
 DESTINATIONS = ("p", "n", "d")
 BRANCHES = ("n", "p")
+OUTPUTS = ("p", "n")
+EVENTS = ("on", "off")
 
 # The bench reaches the switch-gate nets inside the mixer instance
 NETS_IN = "xmix."
@@ -21,6 +25,9 @@ def net_name(destination, bit, branch):
     """Switch-gate net of a bit: en_p3 drives nmos switches, en_p_b3 pmos ones."""
     suffix = "_b" if branch == "p" else ""
     return f"en_{destination}{suffix}{bit}"
+
+
+NET_NAMES = [net_name(d, k, b) for k in range(BITS) for d in DESTINATIONS for b in BRANCHES]
 
 
 def crossings(time, values, level):
@@ -136,7 +143,7 @@ def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
     if codes is not None and len(codes) != len(edges):
         raise ValueError(f"{len(codes)} codes for {len(edges)} clock edges")
 
-    groups, delays, leads, dips = {}, {}, [], [0.0]
+    groups, delays, steering, leads, dips = {}, {}, {}, [], [0.0]
     bump = 0.0
     for index, (start, stop) in enumerate(zip(edges, stops)):
         for bit in range(BITS):
@@ -164,6 +171,7 @@ def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
                 on_level = _crossing(time, on, level, start, stop, rising_on, False)
                 off_level = _crossing(time, off, level, start, stop, not rising_on, True)
                 leads.append(off_level - on_level)
+                _record_handover(steering, bit, before, after, (on_mid + off_mid) / 2 - start)
                 for moment, rising in ((on_mid, rising_on), (off_mid, not rising_on)):
                     direction = "rise" if rising else "fall"
                     groups.setdefault((index, branch, direction), []).append(moment)
@@ -198,6 +206,8 @@ def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
                 spread = max(spread, max(found) - min(found))
     figures["delay_spread_ps"] = 1e12 * spread
 
+    figures.update(_steering_figures(steering))
+
     _, supply = _window(time, waveforms["vddd"], edges[0], stops[-1])
     figures["droop_mv"] = 1e3 * (vdd - float(supply.min()))
     figures["overshoot_mv"] = 1e3 * (float(supply.max()) - vdd)
@@ -205,6 +215,71 @@ def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
     if sources:
         figures["source_dip_mv"] = 1e3 * float(max(dips))
     return figures
+
+
+def _record_handover(steering, bit, before, after, handover):
+    # The current moves when the two gates pass each other, near the mean of their mid-swing
+    # crossings.
+    if after != "d":
+        steering.setdefault((bit, after, "on"), []).append(handover)
+    if before != "d":
+        steering.setdefault((bit, before, "off"), []).append(handover)
+
+
+def _steering_figures(steering):
+    """Steering edges of the error model, both branches and every transition averaged."""
+    figures = {}
+    for bit in range(BITS):
+        for destination in OUTPUTS:
+            for event in EVENTS:
+                found = steering.get((bit, destination, event))
+                if not found:
+                    raise ValueError(f"bit {bit} never turns {event} towards out_{destination}")
+                figures[f"steer_{destination}_{event}_ps_{bit}"] = 1e12 * float(np.mean(found))
+    return figures
+
+
+def run_steering(time, clock, nets, vdd, window):
+    """Steering delays [bit, output, event] from the switch-gate nets of any run.
+
+    Every clock edge inside window whose next edge is also inside counts, so the code stream
+    need not be known. nets maps every net name (en_p0 ... en_d_b6) to its waveform.
+    """
+    names = [net_name(d, k, b) for k in range(BITS) for d in DESTINATIONS for b in BRANCHES]
+    missing = [name for name in names if name not in nets]
+    if missing:
+        raise ValueError(f"no waveform for {', '.join(missing)}")
+    waveforms = {name: nets[name] for name in names}
+    waveforms["clock"] = clock
+    time, waveforms = _check_waveforms(time, waveforms)
+    edges = clock_edges(time, waveforms["clock"], vdd)
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+
+    steering = {}
+    for start, stop in zip(edges[:-1], edges[1:]):
+        for bit in range(BITS):
+            before = destination_at(waveforms, time, start, bit, vdd)
+            after = destination_at(waveforms, time, stop, bit, vdd)
+            if before == after:
+                continue
+            for branch in BRANCHES:
+                rising_on = branch == "n"
+                on_mid = _crossing(time, waveforms[net_name(after, bit, branch)], vdd / 2,
+                                   start, stop, rising_on, True)
+                off_mid = _crossing(time, waveforms[net_name(before, bit, branch)], vdd / 2,
+                                    start, stop, not rising_on, True)
+                _record_handover(steering, bit, before, after, (on_mid + off_mid) / 2 - start)
+    return steering_delays(_steering_figures(steering))
+
+
+def steering_delays(figures):
+    """The model's steering delays in seconds, indexed [bit, output (p, n), event (on, off)]."""
+    delays = np.empty((BITS, len(OUTPUTS), len(EVENTS)))
+    for bit in range(BITS):
+        for i, destination in enumerate(OUTPUTS):
+            for j, event in enumerate(EVENTS):
+                delays[bit, i, j] = 1e-12 * figures[f"steer_{destination}_{event}_ps_{bit}"]
+    return delays
 
 
 def _bench_codes(root):
@@ -215,10 +290,9 @@ def _bench_codes(root):
     return [[module.destination(code, bit) for bit in range(BITS)] for code in module.CODES]
 
 
-def main():
-    root = Path(__file__).resolve().parents[1]
-    rundir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def run_figures(rundir, vdd, root):
+    """Every figure of one edges run, from its log and edges.txt in rundir."""
+    rundir = Path(rundir)
     levels = ngspice_io.read_figures(rundir / "run.log", ["switch_level_n", "switch_level_p"])
     level_n, level_p = overlap_levels(levels["switch_level_n"], levels["switch_level_p"], vdd)
 
@@ -240,6 +314,20 @@ def main():
         edges = clock_edges(data["time"], data["v(clk)"], vdd)
         figures["power_mw"] = conversion.supply_power_mw(data["time"], vdd, data["i(vddd)"],
                                                          window=(edges[2], edges[10]))
+    return figures
+
+
+def main():
+    root = Path(__file__).resolve().parents[1]
+    rundir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = run_figures(rundir, vdd, root)
+
+    # The error model with this run's steering edges and an exactly binary bank
+    bank = mixer_model.Bank(weights=mixer_model.ideal_bank().weights,
+                            delays=steering_delays(figures))
+    figures["model_hrr3_db"] = mixer_model.hrr_db(bank, 128, 3)
+    figures["model_hrr5_db"] = mixer_model.hrr_db(bank, 128, 5)
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
 

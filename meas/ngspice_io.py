@@ -55,20 +55,22 @@ def read_wrdata(path, names=None, scale="time"):
         if header[1:] != wanted:
             raise ValueError(
                 f"{path}: header vectors {header[1:]} do not match {wanted}")
+    table = _data_rows(path, lines, len(header))
+    return {name: table[:, column].copy() for column, name in enumerate(header)}
+
+
+def _data_rows(path, lines, width):
+    """The numbers of every line after the header, width columns each."""
     if len(lines) < 2:
         raise ValueError(f"{path}: header but no data rows")
-
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         tokens = line.split()
         where = f"{path} line {number}"
-        if len(tokens) != len(header):
-            raise ValueError(
-                f"{where}: {len(tokens)} columns, header has {len(header)}")
+        if len(tokens) != width:
+            raise ValueError(f"{where}: {len(tokens)} columns, header has {width}")
         rows.append([_number(token, where) for token in tokens])
-
-    table = np.array(rows)
-    return {name: table[:, column].copy() for column, name in enumerate(header)}
+    return np.array(rows)
 
 
 def read_figures(path, names=None):
@@ -122,3 +124,25 @@ def schematic_includes(netlist, cells, folder):
     defined = defined_subcircuits(netlist)
     return "".join(f".include {Path(folder) / cell}.sp\n" for cell in cells
                    if cell.lower() not in defined)
+
+
+def read_ac_wrdata(path, names):
+    """Read an AC wrdata file (wr_singlescale, wr_vecnames) of complex vectors.
+
+    ngspice writes each vector as a real and an imaginary column under the same name.
+    Returns the frequencies and a dict of complex arrays keyed by lower-case name.
+    """
+    path, text = _read_text(path)
+    lines = [line for line in text.splitlines() if line.strip()]
+    header = [name.lower() for name in lines[0].split()]
+    wanted = [name.lower() for name in names]
+    expected = ["frequency"] + [name for name in wanted for _ in range(2)]
+    if header != expected:
+        raise ValueError(f"{path}: header {header} does not match {expected}")
+    table = _data_rows(path, lines, len(header))
+    frequency = table[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{path}: frequencies must be positive and increasing")
+    vectors = {name: table[:, 1 + 2 * i] + 1j * table[:, 2 + 2 * i]
+               for i, name in enumerate(wanted)}
+    return frequency, vectors

@@ -11,9 +11,14 @@ ENTRIES = 256
 AMPLITUDE = 127
 PHASE_BITS = 10
 
-# The code after rising edge k shows the phase held after edge k - LATENCY
-# (accumulator, then address register, then output register).
-LATENCY = 2
+# Rising edges are counted from the release of rst_n. The reset synchronizer holds the
+# pipeline over the first SYNC_EDGES, the next edge loads the fcw register, and the one after
+# takes the first accumulator step. LATENCY is the edge on which the first non-zero code
+# appears at FCW 128, so the code after edge k shows the accumulator as it stood after edge
+# k - PHASE_TO_CODE.
+SYNC_EDGES = 2
+LATENCY = 12
+PHASE_TO_CODE = LATENCY - SYNC_EDGES - 2
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SVH_PATH = ROOT / "rtl" / "sine_table.svh"
@@ -40,13 +45,42 @@ def sample(phase):
     return sign << 7 | table()[index]
 
 
-def code_stream(fcw, n, latency=LATENCY):
-    """The codes after the first n rising clock edges that follow the release of reset."""
+def nco_codes(fcws):
+    """The codes after the rising edges that follow the release of reset.
+
+    fcws[k] is the fcw that rising edge k + 1 samples, so a write while running is a change
+    of value in the list.
+    """
+    fcw_register = 0
+    phase = 0
+    phases = []
+    codes = []
+    for edge, fcw in enumerate(fcws, start=1):
+        if not 0 <= fcw < 1 << PHASE_BITS:
+            raise ValueError(f"fcw {fcw} does not fit in {PHASE_BITS} bits")
+
+        if edge > SYNC_EDGES:
+            phase = (phase + fcw_register) % (1 << PHASE_BITS)
+            fcw_register = fcw
+        phases.append(phase)
+
+        shown = edge - PHASE_TO_CODE
+        codes.append(sample(phases[shown - 1]) if shown >= 1 else 0)
+    return codes
+
+
+def code_stream(fcw, n):
+    """The codes after the first n rising edges that follow the release of reset, fcw held."""
     if not 0 <= fcw < 1 << PHASE_BITS:
         raise ValueError(f"fcw {fcw} does not fit in {PHASE_BITS} bits")
-    if n < 0 or latency < 0:
-        raise ValueError("n and latency must not be negative")
-    return [sample(max(k - latency, 0) * fcw) for k in range(1, n + 1)]
+    if n < 0:
+        raise ValueError("n must not be negative")
+    return nco_codes([fcw] * n)
+
+
+def first_code_edge(codes):
+    """The edge (counted from 1) of the first non-zero code, or 0 if every code is zero."""
+    return next((edge for edge, code in enumerate(codes, start=1) if code), 0)
 
 
 def signed_value(code):

@@ -4,22 +4,9 @@
 
 module nco_reset_tb;
 
-  localparam int PERIOD = 1000;
+  `include "nco_bench.svh"
+
   localparam int CYCLES = 64;
-
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic [9:0] fcw;
-  wire  [7:0] code;
-
-  nco dut (
-    .clk  (clk),
-    .rst_n(rst_n),
-    .fcw  (fcw),
-    .code (code)
-  );
-
-  always #(PERIOD / 2) clk = ~clk;
 
   integer checks = 0;
   integer unknown_outputs = 0;
@@ -29,6 +16,14 @@ module nco_reset_tb;
     for (int i = 0; i < 8; i++)
       if (code[i] === 1'bx || code[i] === 1'bz)
         unknown_outputs++;
+  endtask
+
+  task automatic run(input logic [9:0] value);
+    fcw = value;
+    repeat (CYCLES) begin
+      @(negedge clk);
+      check_code();
+    end
   endtask
 
   initial begin
@@ -42,12 +37,8 @@ module nco_reset_tb;
     end
 
     // fcw becomes valid with the release, between clock edges
-    fcw   = 10'd128;
     rst_n = 1'b1;
-    repeat (CYCLES) begin
-      @(negedge clk);
-      check_code();
-    end
+    run(10'd128);
 
     // Reset asserted between clock edges while running, fcw unknown again
     #(PERIOD / 4);
@@ -60,12 +51,11 @@ module nco_reset_tb;
       check_code();
     end
 
-    fcw   = 10'd127;
+    // Release, then fcw writes while running
     rst_n = 1'b1;
-    repeat (CYCLES) begin
-      @(negedge clk);
-      check_code();
-    end
+    run(10'd127);
+    run(10'd1);
+    run(10'd1023);
 
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -4,27 +4,16 @@
 
 module nco_tb;
 
-  localparam int PERIOD = 1000;
+  `include "nco_bench.svh"
+
   localparam int REPORTED = 10;
-
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic [9:0] fcw;
-  wire  [7:0] code;
-
-  nco dut (
-    .clk  (clk),
-    .rst_n(rst_n),
-    .fcw  (fcw),
-    .code (code)
-  );
-
-  always #(PERIOD / 2) clk = ~clk;
 
   string  cases_path;
   integer cases_file;
-  integer fcw_value;
   integer count;
+  integer first_due;
+  integer first_seen;
+  integer fcw_value;
   integer expected;
   integer cases = 0;
   integer cycles = 0;
@@ -40,26 +29,38 @@ module nco_tb;
     if (cases_file == 0)
       $fatal(1, "can't open %0s", cases_path);
 
-    while ($fscanf(cases_file, " %d %d", fcw_value, count) == 2) begin
-      // Reset and fcw change on the falling edge, two rising edges inside reset
+    while ($fscanf(cases_file, " %d %d", count, first_due) == 2) begin
+      // Reset over two rising edges, released on a falling edge
       @(negedge clk);
       rst_n = 1'b0;
       fcw   = 'x;
       repeat (2) @(negedge clk);
-      fcw   = fcw_value[9:0];
       rst_n = 1'b1;
+      first_seen = 0;
 
-      // Compare mid-cycle after every rising edge
+      // fcw set before each rising edge, code compared mid-cycle after it
       for (int k = 1; k <= count; k++) begin
-        if ($fscanf(cases_file, " %h", expected) != 1)
-          $fatal(1, "%0s: case %0d ends after %0d of %0d codes", cases_path, cases + 1, k - 1, count);
+        if ($fscanf(cases_file, " %h %h", fcw_value, expected) != 2)
+          $fatal(1, "%0s: case %0d ends after %0d of %0d cycles",
+                 cases_path, cases + 1, k - 1, count);
+        fcw = fcw_value[9:0];
         @(negedge clk);
         cycles++;
+        if (first_seen == 0 && code !== 8'd0)
+          first_seen = k;
         if (code !== expected[7:0]) begin
           if (failures < REPORTED)
-            $display("mismatch: fcw %0d cycle %0d code %h expected %h", fcw_value, k, code, expected[7:0]);
+            $display("mismatch: case %0d cycle %0d fcw %0d code %h expected %h",
+                     cases + 1, k, fcw_value, code, expected[7:0]);
           failures++;
         end
+      end
+
+      // First non-zero code
+      if (first_seen != first_due) begin
+        $display("latency: case %0d first code on edge %0d, due on edge %0d",
+                 cases + 1, first_seen, first_due);
+        failures++;
       end
       cases++;
     end

@@ -26,19 +26,21 @@ def tone_run(rf_frequency, output_amplitude, seed):
 
 
 def test_known_ngspice_transient():
+    # The case file runs to 100 ns, so it is read 10 ns earlier than the bench's window.
     # 10 mV at the pin with 30 degrees of sine phase, 2 x 20 mV at 12.5 MHz
     # across the outputs, and 1.2 V into 600 ohm.
     data = read_wrdata(CASES / "tran_known.txt")
     time = data["time"]
-    pin = tone_phasor(time, data["v(pin)"], RF_TONES[1], *WINDOW)
+    window = (WINDOW[0] - 10e-9, WINDOW[1] - 10e-9)
+    pin = tone_phasor(time, data["v(pin)"], RF_TONES[1], *window)
     assert abs(pin) == pytest.approx(0.01, rel=1e-3)
     assert math.degrees(cmath.phase(pin)) == pytest.approx(-60, abs=0.1)
 
     output = data["v(out_p)"] - data["v(out_n)"]
-    gain = gain_db(time, data["v(pin)"], output, RF_TONES[1])
+    gain = gain_db(time, data["v(pin)"], output, RF_TONES[1], window=window)
     assert gain == pytest.approx(20 * math.log10(4), abs=0.01)
 
-    power = supply_power_mw(time, 1.2, data["i(vdda)"])
+    power = supply_power_mw(time, 1.2, data["i(vdda)"], window=window)
     assert power == pytest.approx(2.4, rel=1e-6)
 
 

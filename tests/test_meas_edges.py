@@ -229,3 +229,39 @@ def test_overlap_levels_stay_inside_the_swing():
     assert edges.overlap_levels(0.8, 0.05, 1.2) == pytest.approx((0.8, 0.12))
     with pytest.raises(ValueError):
         edges.overlap_levels(1.3, 0.4, 1.2)
+
+
+def test_steering_delays_are_the_gate_handovers():
+    # nmos nets hand over at (100 + 150) / 2 ps, pmos nets 5 ps later; bit 4 is 8 ps late
+    # at edge 1 (d to p), so its on-delay towards out_p is the mean over edges 1 and 5.
+    result = figures_of(SEQUENCE, late={(1, 4): 8e-12})
+    delays = edges.steering_delays(result)
+    assert delays.shape == (BITS, 2, 2)
+    expected = 127.5e-12
+    for bit in range(BITS):
+        for output in range(2):
+            for event in range(2):
+                late = 4e-12 if (bit, output, event) == (4, 0, 0) else 0.0
+                assert delays[bit, output, event] == pytest.approx(expected + late, abs=1e-15)
+
+
+def test_steering_delays_need_every_event():
+    with pytest.raises(ValueError, match="never turns on towards out_n"):
+        figures_of([ALL("p"), ALL("d")])
+
+
+def test_steering_of_any_run_matches_the_bench_figures():
+    time, clock, nets = build_run(SEQUENCE, late={(1, 4): 8e-12, (3, 2): -6e-12})
+    expected = edges.steering_delays(figures_of(SEQUENCE, late={(1, 4): 8e-12,
+                                                                (3, 2): -6e-12}))
+    found = edges.run_steering(time, clock, nets, VDD, (0.0, time[-1]))
+    assert np.allclose(found, expected, atol=1e-15)
+    # a window that leaves out the late edge at clock edge 1
+    later = edges.run_steering(time, clock, nets, VDD, (1.5e-9, time[-1]))
+    assert later[4, 0, 0] == pytest.approx(127.5e-12, abs=1e-15)
+
+
+def test_steering_of_a_run_without_every_event_fails():
+    time, clock, nets = build_run(SEQUENCE)
+    with pytest.raises(ValueError, match="never turns"):
+        edges.run_steering(time, clock, nets, VDD, (2.5e-9, 4.5e-9))

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from meas import ngspice_io
 from meas.ngspice_io import (defined_subcircuits, parse_figures, read_figures, read_wrdata,
                              schematic_includes)
 
@@ -123,3 +124,31 @@ def test_schematics_from_missing_or_empty_netlist_fail(tmp_path):
     empty.write_text("")
     with pytest.raises(ValueError):
         schematic_includes(empty, ["bank"], "/project/cells")
+
+
+AC_TEXT = """ frequency       v(b)            v(b)            i(v1)           i(v1)
+ 1.00000000e+06  9.99960523e-01 -6.28293727e-03 -3.94768591e-08 -6.28293727e-06
+ 1.00000000e+08  7.16956800e-01 -4.50477243e-01 -2.83043200e-04 -4.50477243e-04
+"""
+
+
+def test_ac_wrdata_pairs_real_and_imaginary(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(AC_TEXT)
+    frequency, vectors = ngspice_io.read_ac_wrdata(path, ["v(b)", "i(v1)"])
+    assert frequency.tolist() == [1e6, 1e8]
+    assert vectors["v(b)"][1] == pytest.approx(0.7169568 - 0.4504772j)
+    assert vectors["i(v1)"][0] == pytest.approx(-3.94768591e-08 - 6.28293727e-06j)
+
+
+def test_ac_wrdata_refuses_a_wrong_or_short_file(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(AC_TEXT)
+    with pytest.raises(ValueError, match="does not match"):
+        ngspice_io.read_ac_wrdata(path, ["i(v1)", "v(b)"])
+    path.write_text(AC_TEXT.replace("-4.50477243e-04", ""))
+    with pytest.raises(ValueError, match="columns"):
+        ngspice_io.read_ac_wrdata(path, ["v(b)", "i(v1)"])
+    path.write_text(AC_TEXT.splitlines()[0])
+    with pytest.raises(ValueError, match="no data rows"):
+        ngspice_io.read_ac_wrdata(path, ["v(b)", "i(v1)"])

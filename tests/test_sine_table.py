@@ -29,26 +29,68 @@ def test_quadrant_fold_and_sign():
 
 
 def test_nco_walk_at_fcw_128():
-    stream = sine_table.code_stream(128, 18)
+    latency = sine_table.LATENCY
+    stream = sine_table.code_stream(128, latency + 16)
 
     # pipeline fill after reset, then the eight-phase staircase twice
-    assert stream[:2] == [0, 0]
-    walk = [0, 90, 127, 90, 0x80, 0x80 | 90, 0x80 | 127, 0x80 | 90]
-    assert stream[1:9] == walk
-    assert stream[9:17] == walk
-    assert [sine_table.signed_value(code) for code in walk] == [0, 90, 127, 90, 0, -90, -127, -90]
+    assert stream[:latency - 1] == [0] * (latency - 1)
+    walk = [90, 127, 90, 0x80, 0x80 | 90, 0x80 | 127, 0x80 | 90, 0]
+    assert stream[latency - 1:latency + 7] == walk
+    assert stream[latency + 7:latency + 15] == walk
+    assert [sine_table.signed_value(code) for code in walk] == [90, 127, 90, 0, -90, -127, -90, 0]
 
 
-def test_nco_latency_and_step():
-    assert sine_table.code_stream(1, 5) == [0, 0, 1, 2, 3]
-    assert sine_table.code_stream(0, 4) == [0, 0, 0, 0]
-    assert sine_table.code_stream(128, 4, latency=0) == [90, 127, 90, 0x80]
+def test_latency_is_the_first_code_edge_at_fcw_128():
+    assert sine_table.LATENCY == 12
+    assert sine_table.first_code_edge(sine_table.code_stream(128, 40)) == sine_table.LATENCY
+    assert sine_table.first_code_edge(sine_table.code_stream(0, 40)) == 0
+
+
+def test_nco_step_at_fcw_1():
+    latency = sine_table.LATENCY
+    stream = sine_table.code_stream(1, latency + 3)
+    assert stream[:latency] == [0] * (latency - 1) + [1]
+    assert stream[latency:] == [sine_table.sample(2), sine_table.sample(3), sine_table.sample(4)]
+
+
+def summed_codes(fcws):
+    """Codes from the running sum of the fcws that the accumulator has taken."""
+    codes = []
+    for edge in range(1, len(fcws) + 1):
+        # the accumulator after edge e holds the fcws sampled on edges 3 to e - 1
+        shown = edge - sine_table.PHASE_TO_CODE
+        phase = sum(fcws[sine_table.SYNC_EDGES:shown - 1])
+        codes.append(sine_table.sample(phase) if shown >= 1 else 0)
+    return codes
+
+
+def test_write_while_running_keeps_the_phase():
+    fcws = [127] * 300 + [120] * 300 + [1] * 1100
+    assert sine_table.nco_codes(fcws) == summed_codes(fcws)
+
+    # a write on one edge only
+    fcws = [3] * 50 + [1023] + [3] * 50
+    assert sine_table.nco_codes(fcws) == summed_codes(fcws)
+
+
+def test_write_while_running_reaches_the_code():
+    # fcw 128 written on edge 21 is loaded there and stepped on edge 22
+    codes = sine_table.nco_codes([0] * 20 + [128] * 20)
+    assert sine_table.first_code_edge(codes) == 22 + sine_table.PHASE_TO_CODE
+    assert codes[22 + sine_table.PHASE_TO_CODE - 1] == 90
+
+
+def test_fcw_inside_the_synchronizer_is_ignored():
+    codes = sine_table.nco_codes([5, 7] + [0] * 30)
+    assert codes == [0] * 32
 
 
 def test_nco_rejects_bad_arguments():
     for fcw in (-1, 1024):
         with pytest.raises(ValueError):
             sine_table.code_stream(fcw, 4)
+        with pytest.raises(ValueError):
+            sine_table.nco_codes([128, 128, fcw])
     with pytest.raises(ValueError):
         sine_table.code_stream(128, -1)
     with pytest.raises(ValueError):
