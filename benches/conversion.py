@@ -18,7 +18,10 @@ import model_parameters  # noqa: E402
 from meas import conversion, edges, ngspice_io  # noqa: E402
 from model import mixer_model  # noqa: E402
 
-TONE_AMPLITUDE = 10e-3
+# The harmonic tones are three times the wanted one, so that what is left of the LO's start-up
+# transient in the window weighs a third as much against their small IF outputs. Each gain is
+# taken per volt at the pin, and the slices stay linear at 30 mV.
+TONE_AMPLITUDE = {1: 10e-3, 3: 30e-3, 5: 30e-3}
 
 # The nco's clock-to-output from the flow, by process corner (ss and ff libraries for the
 # slow and fast corners and the crossings)
@@ -41,8 +44,8 @@ VRF rf_src 0 DC 0 SIN(0 {amplitude} {frequency})
 RRF rf_src rf_in 50
 
 * 1 nS from every node to ground lets the slow corner's operating point converge: at -20 C the
-* cascode sources behind off switches leak too little to be solved. Over the 110 ns run the
-* shunt moves at most 55 aC on a node, about 1% of what one steering transition moves there.
+* cascode sources behind off switches leak too little to be solved. Over the 125 ns run the
+* shunt moves at most 65 aC on a node, about 1% of what one steering transition moves there.
 * ngspice also hangs it on the kit devices' internal nodes, so the gm gates draw about 117 nA
 * from g, which the common-mode loop takes up (doc/failures.rst).
 .options method=gear klu rshunt=1e9
@@ -53,7 +56,7 @@ set wr_vecnames
 * points in a 4 ns trial, so the default is kept
 set xtrtol=7
 save v(rf_in) v(out_p) v(out_n) i(vdda) i(vddd){edges}
-tran 50p 110n
+tran 50p 125n
 wrdata {data} v(rf_in) v(out_p) v(out_n) i(vdda) i(vddd){edges}
 .endc
 .end
@@ -91,7 +94,7 @@ def run_tone(harmonic, frequency, workdir, header, netlist):
     shutil.copy(ROOT / "build" / "cosim" / "nco_cosim.vvp", workdir / "nco_cosim.vvp")
     harness = harness_text(os.environ["SIGNOFF_PROCESS"])
     deck.write_text(DECK.format(harmonic=harmonic, frequency=frequency, header=header,
-                                netlist=netlist, root=ROOT, amplitude=TONE_AMPLITUDE,
+                                netlist=netlist, root=ROOT, amplitude=TONE_AMPLITUDE[harmonic],
                                 schematics=ngspice_io.schematic_includes(
                                     netlist, ["bank"], ROOT / "cells"),
                                 data=data.name, harness=harness,

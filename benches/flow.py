@@ -13,8 +13,10 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from meas import flow  # noqa: E402
+from tool import BenchError, run  # noqa: E402
 
 PLATFORM = "ihp-sg13g2"
 RUN = ROOT / "build" / "flow"
@@ -32,24 +34,6 @@ TCO_FILE = ROOT / "benches" / "nco_tco.inc"
 
 FLOW_TIMEOUT = 1800
 STA_TIMEOUT = 300
-
-
-class BenchError(Exception):
-    pass
-
-
-def run(command, log, timeout, env=None):
-    try:
-        done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True,
-                              timeout=timeout)
-    except FileNotFoundError as error:
-        raise BenchError(f"{command[0]} can't be started: {error}") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(map(str, command))} ran past {timeout} s") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{' '.join(map(str, command))} exited with {done.returncode}, see {log}")
-    return done.stdout
 
 
 def read(path):

@@ -7,13 +7,15 @@ import pathlib
 import random
 import re
 import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import tool  # noqa: E402
 from model import sine_table  # noqa: E402
+from tool import BenchError  # noqa: E402
 
 FCWS = (128, 127, 120, 1, 511, 0, 2, 3, 64, 256, 341, 512, 640, 1023)
 
@@ -32,10 +34,6 @@ RANDOM_CYCLES = 4000
 CARRY_VALUES = (1, 3, 255, 511, 513, 1023)
 
 TOOL_TIMEOUT = 300
-
-
-class BenchError(Exception):
-    pass
 
 
 def random_writes(seed=RANDOM_SEED, cycles=RANDOM_CYCLES):
@@ -68,16 +66,7 @@ def write_cases(path, cases):
 
 
 def run(command, log):
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TOOL_TIMEOUT)
-    except FileNotFoundError as error:
-        raise BenchError(f"{command[0]} is not installed: {error}") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(map(str, command))} ran past {TOOL_TIMEOUT} s") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{' '.join(map(str, command))} exited with {done.returncode}, see {log}")
-    return done.stdout
+    return tool.run(command, log, TOOL_TIMEOUT)
 
 
 def compile_bench(top, sources, output, work):

@@ -365,8 +365,8 @@ slack figures from the -1.42 ns; those are estimates, not runs. Seven faults wer
      - Built with five 2-bit accumulator pieces whose carries are registered, each a cycle
        behind the one below, and 32 sub-tables of 8 entries with one-hot 4:1 and 8:1 selects.
        A quick synthesis put every stage within 0.77 ns at the slow library with the 5%
-       derate.
-     - flow bench (setup_slack_ns), see below.
+       derate. Routed, the internal paths are within 0.04 ns of closing at slow.
+     - flow bench (setup_slack_ns); doc/failures.rst records the routed attempts.
    * - V2
      - fcw enters the first adder straight from the port, and a write can tear between the
        halves into a lasting phase offset.
@@ -380,8 +380,10 @@ slack figures from the -1.42 ns; those are estimates, not runs. Seven faults wer
        capture edge, and the plan left out the hold side.
      - chip fails while CI passes
      - code[7:0] carries set_output_delay of the driver flop's setup (-max) and hold (-min)
-       against the ideal clock at the nco's clock port, with a load on each bit.
-     - flow bench (setup_slack_ns, hold_slack_ns).
+       against the ideal clock at the nco's clock port, with a load on each bit. The outputs
+       then miss by 0.101 ns at slow: the nco's own clock tree takes about 0.55 ns. Not mended;
+       the drivers would have to retime on a clock delayed by about the tree's latency.
+     - flow bench (setup_slack_ns, output_slack_slow_ns), open in signoff/pending.
    * - V4
      - The flow times only the slow and fast libraries, so the typical corner's bridge had no
        clock-to-output.

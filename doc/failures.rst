@@ -272,3 +272,49 @@ reject far better than the model. The cause is not found: a term that the model 
 (the charge moved at each steering transition, which also makes the LO ripple, is the first
 suspect, and the ripple is smallest at slow) may cancel the admittance term there. The
 model_agreement row stays open.
+
+nco timing at 1 GHz
+-------------------
+The unpipelined nco missed 1 ns at the slow library by 1.1 to 1.3 ns before routing (flow
+bench). In a quick synthesis at the slow library with the 5% derate, 2-bit accumulator pieces
+with a plain carry-in missed by 0.05 ns, 16-entry sub-tables by 0.12 to 0.14 ns and 32-entry
+ones by 0.41 ns. The pieces now keep the propagate and generate bits in registers, and the
+table is 32 sub-tables of 8 entries with one-hot selects, which put every stage within
+0.77 ns. After routing, the reset synchronizer's one output flop drove about 380 reset pins
+and recovery missed by 0.19 ns, so its last stage was copied twelve times. Four routed runs
+followed (flow bench, 2026-12-21): -0.123, -0.108, -0.115 and -0.101 ns of worst setup slack
+at slow, each time on the code outputs, with internal paths between -0.04 and +0.03 ns as
+placement moved. The code outputs can't close as constrained: the nco's own clock tree (three
+levels at the library's fanout limit of 8, about 0.55 ns), clock-to-q and the port buffer
+take 1.04 ns, and the drivers' flops, which share the nco's clock pin, leave 0.94 ns. A later
+capture point in the mixer (the drivers retiming on a clock delayed by about the tree's
+latency) would close it. flow_setup stays open.
+
+IIP3 of the model against a two-tone transistor run
+---------------------------------------------------
+The model's IIP3 takes the slice's DC transfer fitted to a 5th-order polynomial (bit 6's
+slices, swept 150 mV either side of the bias at typical) and reads +3.6 dBm at typical. The
+whole circuit on transistors with two 40 mV tones at 162.5 and 187.5 MHz gave 216 mV of tone 1
+at 37.5 MHz and 7.9 mV of the 3rd-order product at 12.5 MHz, an IIP3 of -4.2 dBm
+(benches/review/twotone.py, ``make review``, bank on its schematic). The model is 7.8 dB
+optimistic. Each output then carries about 0.2 V of each tone's IF, so the cascodes' and
+switches' own compression, which the model leaves out, is a likely part of the product. A run
+at a lower tone level would show whether the product still rises by 3 dB per dB; it was not
+made.
+
+Rejection read before the outputs had settled
+---------------------------------------------
+With the pipelined nco the first code reaches the bank at about 15 ns, and with the window at
+30 to 110 ns the conversion bench read HRR3 of 32.2, 39.2 and 32.9 dB and HRR5 of 48.8, 36.3
+and 40.9 dB at typical, slow and fast (clean-clone CI run of 1402bb9). Sliding the window's
+start from 20 to 30 ns in that run moved HRR3 at typical from 27.9 to 32.2 dB and HRR5 from
+29.3 to 48.8 dB, so the figures had not settled. Two 210 ns runs at typical, one with the
+387.5 MHz tone and one with no RF, showed why: the LO's start-up transient leaves a component
+at 12.5 MHz of 1.93 mV in a window from 20 ns, 0.36 mV from 30 ns and 0.01 to 0.03 mV from
+60 ns on, decaying with about 7 ns (the load pole), against a steady 1.38 mV of IF from the
+10 mV tone. The same was true of every earlier CI run, whose window started about 15 ns after
+the first code as well, so their HRR figures (35.6, 53.3 and 35.2 dB of HRR3 in the run of
+3a16964) are not steady-state figures either. With the spur taken out, HRR3 at typical
+settles at 34.3 dB, under the 35 dB of the specification. The window now starts at 45 ns, 30 ns
+after the first code, and the harmonic tones are 30 mV, so that the rest of the transient is
+under 0.1 dB of the HRR figures.

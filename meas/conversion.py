@@ -11,8 +11,9 @@ IF_FREQUENCY = 12.5e6
 RF_TONES = {1: 137.5e6, 3: 387.5e6, 5: 637.5e6}
 
 # One IF period, and 11, 31 and 51 periods of the three RF tones. The nco's first code reaches
-# the bank at about 15 ns, so the window leaves two load time constants after it.
-WINDOW = (30e-9, 110e-9)
+# the bank at about 15 ns, and the window starts 30 ns later: the output's start-up transient
+# (about 7 ns time constant) then leaves under 0.1 dB in the HRR figures.
+WINDOW = (45e-9, 125e-9)
 
 
 def gain_db(time, pin, output, rf_frequency, if_frequency=IF_FREQUENCY,

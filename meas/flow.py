@@ -3,21 +3,12 @@
 import math
 import re
 
+from .ngspice_io import number
+
 CODE_BITS = 8
 
 # Rows of report_cell_usage that hold no logic
 PHYSICAL_ROWS = ("Fill cell", "Tap cell", "Endcap cell")
-
-
-def number(text, what):
-    """A finite float, or a ValueError that names what was being read."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{what} is {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{what} is {text!r}, not a finite number")
-    return value
 
 
 def worst_slack(text, side):

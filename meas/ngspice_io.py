@@ -19,7 +19,8 @@ def _read_text(path):
     return path, text
 
 
-def _number(token, where):
+def number(token, where):
+    """A finite float from one printed token, or a ValueError that says where it was."""
     try:
         value = float(token)
     except ValueError:
@@ -64,12 +65,12 @@ def _data_rows(path, lines, width):
     if len(lines) < 2:
         raise ValueError(f"{path}: header but no data rows")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for line_number, line in enumerate(lines[1:], start=2):
         tokens = line.split()
-        where = f"{path} line {number}"
+        where = f"{path} line {line_number}"
         if len(tokens) != width:
             raise ValueError(f"{where}: {len(tokens)} columns, header has {width}")
-        rows.append([_number(token, where) for token in tokens])
+        rows.append([number(token, where) for token in tokens])
     return np.array(rows)
 
 
@@ -87,13 +88,13 @@ def read_figures(path, names=None):
 
 def parse_figures(text, names=None, source="text"):
     figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
+    for line_number, line in enumerate(text.splitlines(), start=1):
         match = FIGURE_LINE.match(line)
         if not match:
             continue
         name, token = match.groups()
-        where = f"{source} line {number}"
-        value = _number(token, where)
+        where = f"{source} line {line_number}"
+        value = number(token, where)
         if name in figures:
             raise ValueError(f"{where}: '{name}' printed twice")
         figures[name] = value

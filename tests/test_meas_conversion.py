@@ -17,7 +17,7 @@ CASES = Path(__file__).parent / "cases"
 def tone_run(rf_frequency, output_amplitude, seed):
     """Pin tone of 10 mV and an output that settles at 15 ns."""
     rng = np.random.default_rng(seed)
-    time = np.concatenate(([0], np.cumsum(rng.uniform(5e-12, 25e-12, 8000))))
+    time = np.concatenate(([0], np.cumsum(rng.uniform(5e-12, 25e-12, 9500))))
     pin = 0.01 * np.cos(2 * math.pi * rf_frequency * time + 0.3)
     output = (output_amplitude * np.cos(2 * math.pi * IF_FREQUENCY * time - 1.1)
               + 0.0002 * np.cos(2 * math.pi * rf_frequency * time))
@@ -26,12 +26,12 @@ def tone_run(rf_frequency, output_amplitude, seed):
 
 
 def test_known_ngspice_transient():
-    # The case file runs to 100 ns, so it is read 10 ns earlier than the bench's window.
+    # The case file was written for a window from 20 to 100 ns.
     # 10 mV at the pin with 30 degrees of sine phase, 2 x 20 mV at 12.5 MHz
     # across the outputs, and 1.2 V into 600 ohm.
     data = read_wrdata(CASES / "tran_known.txt")
     time = data["time"]
-    window = (WINDOW[0] - 10e-9, WINDOW[1] - 10e-9)
+    window = (20e-9, 100e-9)
     pin = tone_phasor(time, data["v(pin)"], RF_TONES[1], *window)
     assert abs(pin) == pytest.approx(0.01, rel=1e-3)
     assert math.degrees(cmath.phase(pin)) == pytest.approx(-60, abs=0.1)
@@ -76,7 +76,7 @@ def test_short_run_fails():
 
 
 def test_power_over_window_only():
-    time = np.linspace(0, 110e-9, 5501)
+    time = np.linspace(0, 130e-9, 6501)
     current = -(2e-3 + 1e-3 * np.sin(2 * math.pi * IF_FREQUENCY * time))
     current = np.where(time < 15e-9, -10e-3, current)
     assert supply_power_mw(time, 1.2, current) == pytest.approx(2.4, rel=1e-6)
@@ -85,7 +85,7 @@ def test_power_over_window_only():
 
 
 def test_power_with_wrong_current_sign_fails():
-    time = np.linspace(0, 110e-9, 5501)
+    time = np.linspace(0, 130e-9, 6501)
     with pytest.raises(ValueError, match="absorbs"):
         supply_power_mw(time, 1.2, np.full(time.size, 2e-3))
 

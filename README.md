@@ -88,6 +88,43 @@ fast, the unit gm ro, the LO ripple and two review cases. `signoff run signoff/m
 therefore ends in SIGNOFF OPEN, not PASS; `signoff run signoff/bank.toml` ends in SIGNOFF PASS
 (DRC clean, LVS match, area 88,281 um2).
 
+## Error model
+
+`model/mixer_model.py` treats the bank and its loads as a linear network switched once per
+clock over one LO period (1024 / gcd(FCW, 1024) clocks). The current into each output is the
+gate voltage times the weights of the bits steered there, less the unit admittance step times
+the output voltage for every unit whose path to that output is on. Each bit's current moves at
+its own steering time after the clock edge, into and out of each output. The output voltages
+come from the node impedance, and the gate voltage from the input transfer. The model solves
+the harmonic transfer of that network and gives gain, HRR3 and HRR5 at any FCW, and IIP3 from
+the slice's DC transfer fitted to a polynomial. Its tests check the code table's 61.1 and
+65.5 dB, known skews and weight errors against their closed forms, FCW 127 and 120, and the
+16 and 17 dB that a sign passed on half a clock late leaves there.
+
+The parameters come from runs of the bench that prints the model's figure, at the same corner.
+The conversion bench reads the weights and the unit admittance step from the mismatch bench's
+DC deck with two admittance sweeps added (benches/model_parameters.py), the node impedance and
+input transfer from an AC deck of the closed common-mode loop at code 0, and the steering times
+from the switch-gate nets of its own 137.5 MHz transient. The edges bench prints the model's
+HRR3 from its own steering edges with binary weights (model_hrr3_nominal, the row that the
+drivers' planted fault aims at). The mismatch bench gives every sample the model with the
+sample's own weights and a drawn driver delay mismatch (`model/driver_mismatch.py`, from the
+kit's threshold mismatch), but not the corner's systematic terms.
+
+## Logic
+
+The nco is pipelined for 1 GHz: a two-flop reset synchronizer whose last stage is copied for
+each group of registers, an fcw register, five 2-bit accumulator pieces with registered carries,
+each a cycle behind the one below, the quadrant fold, and 32 sub-tables of 8 entries read in
+parallel with one-hot selects into the code register. The first non-zero code comes on the
+12th rising edge after reset is released (`LATENCY` in model/sine_table.py). `benches/logic.py`
+runs the Icarus bench against the reference nco over 17 cases (FCW 1 for 1100 cycles, 120, 127,
+128 and eleven more words, writes while running, a seeded random run) and the reset test.
+`benches/flow.py` runs the stock OpenROAD flow on it (`flow/run.sh`, platform ihp-sg13g2,
+CORNERS = slow fast, 5% derate, typical timed as well) and prints its slack, route violations
+and clock-to-output. `make flow` also writes `benches/nco_tco.inc`, the clock-to-output per
+corner that the conversion bench's d_cosim bridges carry; sign-off runs leave it alone.
+
 ## Blocks
 
 | Block | File | Ports |
@@ -118,19 +155,23 @@ bank's simulated MOS count. `doc/bank_layout.png` is generated from the GDS by
 ## Running it
 
 The project needs `signoff`, the sign-off tool of this flow, and it signs off only what
-`signoff run` ends with SIGNOFF PASS on. It also needs ngspice, Icarus Verilog, KLayout, Python 3
-with NumPy, and the kit under `$PDK_ROOT`. On a fresh machine these two commands do all the
-set-up:
+`signoff run` ends with SIGNOFF PASS on. It also needs ngspice, Icarus Verilog, KLayout, the
+OpenROAD flow scripts under `$FLOW_HOME` with openroad and yosys, Python 3 with NumPy, and the
+kit under `$PDK_ROOT`. On a fresh machine these two commands do all the set-up:
 
 ```
 make conversion     # the main job: builds the nco image and the extracted bank, runs the conversion bench at typical
 make test           # installs pytest if it is missing, then runs the tests
 ```
 
-`make signoff` runs the whole sign-off, `make review` the design-review benches, `make crossings`
-each block's shortest bench at the crossings of the corners (doc/crossings.rst), and `make logic`
-the nco's own bench. `.ci/run` is what CI runs: set-up, build, tests, and `signoff run` on every
-configuration in `signoff/`.
+`make signoff` runs the whole sign-off, `make review` the design-review benches (with the
+two-tone check of the model's IIP3 and the edges bench over 10 mismatch samples), `make
+common-mode` the output common mode over the 100 mismatch samples, `make crossings` each
+block's shortest bench at the crossings of the corners (doc/crossings.rst), `make logic` the
+nco's own bench and `make flow` its OpenROAD flow. `make plots` remakes the datasheet's plots
+and results table from the last sign-off run (it installs matplotlib if it is missing).
+`.ci/run` is what CI runs: set-up, build, tests, and `signoff run` on every configuration in
+`signoff/`.
 
 ## Simulation time
 
