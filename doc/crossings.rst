@@ -12,10 +12,9 @@ The crossings pull them apart, once each, outside CI:
 benches/review/crossings.toml, the extracted bank less its dummy ring included, and then the
 conversion bench at ff_low. The figures below are from that run (build/crossings/, schematic
 of every block but the bank, which is extracted), on the design of commit e98de8e, whose load
-capacitors are 42 um squares. The load went back to 32 um squares afterwards (doc/failures.rst),
-and the crossings were not run again on it; that stands in signoff/pending. What the load
-changes is the pole, the common-mode loop and the conversion; the unit, mismatch, start-up and
-edges benches do not hold the load capacitors, or barely feel them. The
+capacitors are 42 um squares, as they are again now. The load went to 32 um squares and back
+in between (doc/failures.rst), so the analog circuit of that run is the present one; the nco
+was pipelined since, and the block benches do not hold it. The
 configuration judges the specification's rows and, beside them, the project's rows of
 signoff/mixer.toml and the slice's saturation margin (headroom, review case T1). Those extra
 rows were added while the run was under way, so ff_low and ff_wcs printed only the start-up
@@ -141,5 +140,8 @@ conversion bench ran there once (``make crossings``, 42 um load capacitors, extr
      - 20 mV (review case T6)
      - 25.1 mV
 
-Every row of the specification holds there with that load. It was not run with the present
-32 um capacitors.
+Every row of the specification held there. That run read HRR with the conversion bench's old
+window, which started about 15 ns after the first code, before the outputs had settled from
+the LO's start (doc/failures.rst), so its HRR figures are not steady-state ones, and it was
+not repeated with the present window and the pipelined nco (signoff/pending,
+crossings_final_load).

@@ -230,10 +230,9 @@ results table names.
      - The load was resized to 40 MHz with the drains and the extracted wiring counted. That
        cost 8 dB of HRR3 at fast (30.4 dB, see doc/failures.rst), because the larger RF voltage
        on each output meets the slices' output conductance. The load is now sized for HRR3: two
-       32 um cmim per node, and with the 0.4 um cascodes a pole of 24.1, 20.7 and 28.3 MHz at
-       typical, slow and fast (CI run). The pole bench prints the lower pole of codes 0 and
-       127, and the row load_pole asks for 10 to 25 MHz; it misses at fast and is open,
-       because 42 um capacitors, which meet it, cost HRR5 at slow (doc/failures.rst).
+       42 um cmim per node, and with the 0.4 um cascodes a pole of 17.1, 14.5 and 21.1 MHz at
+       typical, slow and fast. The pole bench prints the lower pole of codes 0 and 127, and the
+       row load_pole asks for 10 to 25 MHz.
      - pole bench at every corner, CI run.
    * - T6
      - 86, 46 and 110 mV of differential 125 MHz on the outputs, from the cascode source that
@@ -335,7 +334,10 @@ typical. The slice went back to the first-plan order, and the rest of the revisi
      - A failed operating point would leave the loop settling for microseconds inside the
        transient.
      - figures off-bias
-     - Not mended in this revision; the conversion window starts at 20 ns as before.
+     - Not mended. The conversion window now starts at 45 ns, 30 ns after the nco's first
+       code, because the outputs had not settled from the LO's start at the old 20 ns
+       (doc/failures.rst), but no check reads a settling that a failed operating point would
+       leave.
      - pending with the model work.
 
 Review of the nco pipelining

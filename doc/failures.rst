@@ -257,21 +257,19 @@ Model HRR3 against the transistors
 ----------------------------------
 The error model holds the bank's measured bit weights, the steering edges read from the
 conversion transient, the output node impedance, the input transfer and the unit admittance
-step (the change of an output's admittance per unit whose path to it is on). With the
-parameter decks of this revision it read 31.1, 32.7 and 34.1 dB of HRR3 at typical, slow and
-fast, against 35.6, 53.3 and 35.2 dB on transistors (the parameter decks run alone, the
-transistor figures from the CI run of 3a16964, the same circuit). Without the unit admittance
-term the model reads 60 to 61 dB at every corner, the code table's 61.1 dB less the edge
-timing, so that term carries the model's whole error. At 137.5 MHz it is 3.3 + 4.6j uS per
-unit at slow and 4.2 + 5.8j uS at typical, against a unit gm of 143 and 221 uS: the on path
-looks into the cascode's source node through the switch, and the off path sees the bleed. The
-common-mode voltage that the 3rd-harmonic tone leaves on out_p and out_n at 137.5 MHz (through
-the steering waveform's 2nd harmonic) is mixed to the IF by that code-dependent admittance. The
-transistor runs agree with the model at fast and within 4.6 dB at typical, but at slow they
-reject far better than the model. The cause is not found: a term that the model leaves out
-(the charge moved at each steering transition, which also makes the LO ripple, is the first
-suspect, and the ripple is smallest at slow) may cancel the admittance term there. The
-model_agreement row stays open.
+step (the change of an output's admittance per unit whose path to it is on). Without the unit
+admittance term it reads 60 to 61 dB of HRR3 at every corner, the code table's 61.1 dB less
+the edge timing, so that term carries nearly all of the model's HRR3. At 137.5 MHz it is
+3.3 + 4.6j uS per unit at slow and 4.2 + 5.8j uS at typical, against a unit gm of 143 and
+221 uS. The common-mode voltage that the 3rd-harmonic tone leaves on out_p and out_n at
+137.5 MHz (through the steering waveform's 2nd harmonic) is mixed to the IF by that
+code-dependent admittance, which is review finding R3's mechanism. With the 42 um load the
+model reads 33.4, 35.6 and 36.0 dB at typical, slow and fast against 37.2, 40.9 and 36.5 dB
+on transistors (signoff sim runs of this revision), so it agrees at fast and is 3.8 and
+5.3 dB pessimistic at typical and slow. It did follow the load: it predicted 1.9 to 2.7 dB of
+HRR3 from the 32 to 42 um change, and the transistors gained more. What the model leaves out
+is not found; the charge moved at each steering transition, which also makes the LO ripple,
+is the first suspect. The model_agreement row stays open.
 
 nco timing at 1 GHz
 -------------------
@@ -293,11 +291,12 @@ latency) would close it. flow_setup stays open.
 IIP3 of the model against a two-tone transistor run
 ---------------------------------------------------
 The model's IIP3 takes the slice's DC transfer fitted to a 5th-order polynomial (bit 6's
-slices, swept 150 mV either side of the bias at typical) and reads +3.6 dBm at typical. The
-whole circuit on transistors with two 40 mV tones at 162.5 and 187.5 MHz gave 216 mV of tone 1
-at 37.5 MHz and 7.9 mV of the 3rd-order product at 12.5 MHz, an IIP3 of -4.2 dBm
-(benches/review/twotone.py, ``make review``, bank on its schematic). The model is 7.8 dB
-optimistic. Each output then carries about 0.2 V of each tone's IF, so the cascodes' and
+slices, swept 150 mV either side of the bias at typical) and read +3.6 dBm at typical with the
+32 um load. The whole circuit on transistors with that load and two 40 mV tones at 162.5 and
+187.5 MHz gave 216 mV of tone 1 at 37.5 MHz and 7.9 mV of the 3rd-order product at 12.5 MHz,
+an IIP3 of -4.2 dBm (benches/review/twotone.py, ``make review``, bank on its schematic, window
+from 30 ns). The model is 7.8 dB optimistic. The check was not repeated with the 42 um load,
+with which the model reads +2.9 dBm. Each output then carries about 0.2 V of each tone's IF, so the cascodes' and
 switches' own compression, which the model leaves out, is a likely part of the product. A run
 at a lower tone level would show whether the product still rises by 3 dB per dB; it was not
 made.
@@ -315,6 +314,18 @@ at 12.5 MHz of 1.93 mV in a window from 20 ns, 0.36 mV from 30 ns and 0.01 to 0.
 10 mV tone. The same was true of every earlier CI run, whose window started about 15 ns after
 the first code as well, so their HRR figures (35.6, 53.3 and 35.2 dB of HRR3 in the run of
 3a16964) are not steady-state figures either. With the spur taken out, HRR3 at typical
-settles at 34.3 dB, under the 35 dB of the specification. The window now starts at 45 ns, 30 ns
-after the first code, and the harmonic tones are 30 mV, so that the rest of the transient is
-under 0.1 dB of the HRR figures.
+settles at 34.3 dB with the 32 um load, under the 35 dB of the specification. The window now
+starts at 45 ns, 30 ns after the first code, and the harmonic tones are 30 mV, so that the rest
+of the transient is under 0.1 dB of the HRR figures.
+
+Load capacitors at 42 um for HRR3
+---------------------------------
+The 32 um load capacitors had been chosen over 42 um ones on HRR5 at slow (34.5 dB with 42 um,
+see above), but both figures came from the unsettled window. With the settled window the
+32 um load gave a steady HRR3 of 34.3 dB at typical. The error model predicted 1.9 to 2.7 dB
+more HRR3 and 2 dB more HRR5 with 42 um at the three corners, because the output's voltage at
+137.5 MHz falls by about 30%. On transistors the 42 um load then read HRR3 37.2, 40.9 and
+36.5 dB and HRR5 44.7, 47.8 and 42.5 dB at typical, slow and fast, gain 19.3, 16.4 and
+18.8 dB, and a pole of 17.1, 14.5 and 21.1 MHz (signoff sim runs of this revision), so the
+42 um load was kept: it meets HRR3, HRR5 and the load_pole row together.
+

@@ -47,46 +47,69 @@ and trims g through the same node that the replica biases.
 
 ## Results
 
-All figures below are from the clean-clone CI run of commit 3a16964 (`.ci/run`, spec/values.csv
+The figures below are from the clean-clone CI run of commit cd94c0d (`.ci/run`, spec/values.csv
 of build/signoff/mixer), with every block on its schematic but the bank, which is simulated from
 its extracted layout (capacitance only, dummy ring left out). signoff labels these rows "on the
-schematic" because the other blocks are not drawn. The design is the same in the later
-commits: the load capacitors were enlarged in e98de8e and put back (doc/failures.rst), and
-otherwise only comments, documents and the review benches changed.
+schematic" because the other blocks are not drawn. "model" marks the error model's figures,
+"routed nco" the stock flow's and "RTL" the logic bench's. The table is printed by
+`doc/plots.py --markdown` from that run; doc/datasheet.rst holds the same table with the
+plots.
 
-| Row | Limit | Typical | Slow | Fast | Bench |
+| Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
-| Conversion gain, pin to differential baseband | at least 12 dB | 19.6 dB | 16.97 dB | 18.84 dB | conversion |
-| HRR3, 387.5 MHz against 137.5 MHz | at least 35 dB | 35.62 dB | 53.25 dB | 35.2 dB | conversion |
-| HRR5, 637.5 MHz against 137.5 MHz | at least 35 dB | 40.4 dB | 38.25 dB | 46.4 dB | conversion |
-| Analog and driver power | at most 9 mW at typical | 6.649 mW |  |  | conversion |
-| DSB noise figure, .noise estimate at the eight static codes | at most 12 dB at typical | 6.456 dB |  |  | noise |
-| Weight DNL within 0.5 LSB, 100 samples | 95% of samples at slow |  | 100% |  | mismatch |
-| Weight DNL without mismatch (project row) | at most 0.5 LSB | 3e-05 LSB | 6e-05 LSB | 0.00022 LSB | mismatch |
-| Bias start-up (see below) | at most 50 us | 14.28 us | 24.05 us | 11 us | startup |
-| Output node pole (project row) | 10 to 25 MHz | 24.1 MHz | 20.72 MHz | 28.27 MHz | pole |
-| Common-mode loop phase margin (project row) | at least 45 deg | 86.62 deg | 90.16 deg | 88.92 deg | cmloop |
-| Bit-to-bit steering-edge skew (project row) | at most 4 ps | 14.15 ps | 22.15 ps | 10.55 ps | edges |
-| Make-before-break lead at the switch threshold (project row) | at least 0 ps | 32.4 ps | 33.69 ps | 31.75 ps | edges |
-| vddd droop on the driver pulses (project row) | at most 10 mV | 6.869 mV | 5.733 mV | 8.282 mV | edges |
-| nco code-stream mismatches | 0 | 0 |  |  | logic |
-| nco outputs unknown after reset | 0 | 0 |  |  | logic |
+| gain_typical | at least 12 dB | 19.27 |  |  | schematic, bank extracted |
+| gain | at least 12 dB | 19.27 | 16.42 | 18.8 | schematic, bank extracted |
+| hrr3 | at least 35 dB | 37.2 | 40.92 | 36.55 | schematic, bank extracted |
+| hrr5 | at least 35 dB | 44.65 | 47.78 | 42.45 | schematic, bank extracted |
+| dnl_yield | at least 0.95 share of samples |  | 100% |  | schematic, bank extracted |
+| model_hrr3_yield | at least 0.95 share of samples |  | 100% |  | model, sample weights |
+| noise_figure | at most 12 dB | 6.259 |  |  | schematic, bank extracted |
+| power | at most 9 mW | 6.652 |  |  | schematic, bank extracted |
+| model_agreement | at most 3 dB | 3.756 | 5.338 | 0.5729 | model against schematic |
+| bias_startup | at most 50 us | 14.28 | 24.05 | 11 | schematic, bank extracted |
+| logic_bench | at most 0 count | 0 |  |  | RTL |
+| logic_reset | at most 0 count | 0 |  |  | RTL |
+| flow_setup | at least 0 ns | -0.1014 |  |  | routed nco |
+| flow_hold | at least 0 ns | 0.1073 |  |  | routed nco |
+| flow_route | at most 0 count | 0 |  |  | routed nco |
+| iip3 | at least 0 dBm (stretch) | 2.891 |  |  | model, fitted slice |
+| dnl_nominal | at most 0.5 LSB | 3e-05 | 6e-05 | 0.00022 | schematic, bank extracted |
+| load_pole | at least 10 and at most 25 MHz | 17.12 | 14.52 | 21.08 | schematic, bank extracted |
+| edge_skew | at most 4 ps | 14.15 | 22.15 | 10.55 | schematic, bank extracted |
+| edge_overlap | at least 0 ps | 32.41 | 33.69 | 31.76 | schematic, bank extracted |
+| driver_droop | at most 10 mV | 6.869 | 5.733 | 8.282 | schematic, bank extracted |
+| model_hrr3_nominal | at least 40 dB | 60.95 | 60.18 | 61.2 | model, bench edges |
+| cm_loop_phase | at least 45 deg | 85.65 | 89.31 | 88.29 | schematic, bank extracted |
 
-The power row holds at typical only; the bench prints 3.90 and 10.96 mW at slow and fast. The
-start-up time is counted from the start of a 10 us supply ramp until g, vcn and vcp are within
-5 mV, the bank's analog supply current within 1% and the mean of out_p, out_n and xd within
-5 mV of the operating point that the conversion transient starts from; it measures the bank's
-own current and the output common mode, not the replica. The noise figure is a .noise
-estimate at the eight static codes, weighted by dwell, without noise folding. The same run
-printed an LO ripple of 41.2, 21.5 and 48.7 mV on the differential output (lo_ripple_mv,
-typical, slow, fast) and an output common mode at code 127 between 12.4 and 35.0 mV above vref
-over the 100 mismatch samples (cm127_mv), with a worst sample DNL of 0.27 LSB.
+The flow rows are the worst over the flow's own slow, typical and fast libraries, and signoff
+files them, like the logic rows, under typical.
 
-Rows that are not met, and rows of the specification that are not built, stand in
-signoff/pending with their figures: the model and flow rows, the edge skew, the load pole at
-fast, the unit gm ro, the LO ripple and two review cases. `signoff run signoff/mixer.toml`
-therefore ends in SIGNOFF OPEN, not PASS; `signoff run signoff/bank.toml` ends in SIGNOFF PASS
-(DRC clean, LVS match, area 88,281 um2).
+The rows of gain, HRR3, HRR5, noise, power and DNL yield are met at every corner; model
+agreement is not (see below). The power row holds at typical only; the bench prints 3.90 and
+10.96 mW at slow and fast. The start-up time is counted from the start of a 10 us supply ramp
+until g, vcn and vcp are within 5 mV, the bank's analog supply current within 1% and the mean of
+out_p, out_n and xd within 5 mV of the operating point that the conversion transient starts
+from; it measures the bank's own current and the output common mode, not the replica. The
+noise figure is a .noise estimate at the eight static codes, weighted by dwell, without noise
+folding. The same run printed an LO ripple of 29.0, 14.7 and 36.9 mV on the differential
+output (lo_ripple_mv, typical, slow, fast), a worst sample DNL of 0.27 LSB, and a model HRR3
+between 54.1 and 80.5 dB over the samples. The output common mode at code 127 is printed at
+the nominal corners (cm127_mv: 27.8, 24.0 and 25.2 mV above vref at typical, slow and fast);
+`make common-mode` prints it over the 100 mismatch samples.
+
+The conversion bench reads each gain over one IF period from 45 ns, 30 ns after the nco's
+first code reaches the bank, with 10 mV at 137.5 MHz and 30 mV at 387.5 and 637.5 MHz. Earlier
+runs read it from about 15 ns after the first code, before the outputs had settled from the
+LO's start, and their HRR figures were off by several dB (doc/failures.rst).
+
+Rows that are not met, and parts of the specification that are not built, stand in
+signoff/pending with their figures: model agreement, the nco's setup at the slow library, the
+edge skew, the model's per-sample terms and noise, the unit gm ro, the LO ripple, two review
+cases, the crossings and the CI time. `signoff run signoff/mixer.toml` therefore ends in
+SIGNOFF OPEN, not PASS; `signoff run signoff/bank.toml` ends in SIGNOFF PASS (DRC clean, LVS
+match, area 88,281 um2). All four planted faults are caught: the bank wiring slip by
+dnl_nominal, the missing via by LVS, the bit-6 driver built for one unit's load by
+model_hrr3_nominal (27.1 to 33.4 dB against 40), and the fold slip by the logic bench.
 
 ## Error model
 
@@ -102,10 +125,10 @@ the slice's DC transfer fitted to a polynomial. Its tests check the code table's
 16 and 17 dB that a sign passed on half a clock late leaves there.
 
 The parameters come from runs of the bench that prints the model's figure, at the same corner.
-The conversion bench reads the weights and the unit admittance step from the mismatch bench's
-DC deck with two admittance sweeps added (benches/model_parameters.py), the node impedance and
-input transfer from an AC deck of the closed common-mode loop at code 0, and the steering times
-from the switch-gate nets of its own 137.5 MHz transient. The edges bench prints the model's
+The conversion bench takes the weights and the unit admittance step from its own run of the
+mismatch bench's DC weight deck with two admittance sweeps added (benches/model_parameters.py),
+the node impedance and input transfer from an AC deck of the closed common-mode loop at code 0,
+and the steering times from the switch-gate nets of its own 137.5 MHz transient. The edges bench prints the model's
 HRR3 from its own steering edges with binary weights (model_hrr3_nominal, the row that the
 drivers' planted fault aims at). The mismatch bench gives every sample the model with the
 sample's own weights and a drawn driver delay mismatch (`model/driver_mismatch.py`, from the
@@ -175,30 +198,33 @@ and results table from the last sign-off run (it installs matplotlib if it is mi
 
 ## Simulation time
 
-CPU minutes of the clean-clone CI run of 3a16964, on 8 cores, from each run folder's start and
-end times (conversion: the three tones run in parallel, and the bench prints the CPU time of
-each tone's transient, 15.8 to 16.8 minutes):
+The clean-clone CI run of cd94c0d took 52.5 minutes of wall time on 8 cores, set-up and build
+included, against the 45 minutes of the plan (signoff/pending, ci_time). The bench phase took
+39 minutes (12:49 to 13:29 in that run), set by the conversion bench, and signoff then ran the
+three planted faults one after another for 7.8 minutes. The figures below come from that run:
+the conversion bench prints its own CPU time (the three tones and the model's two parameter
+decks run in parallel at each corner), and the others are the sums of their run folders' start
+to end times, one ngspice thread each, taken while every core was busy, so they overstate the
+CPU time of a lone run.
 
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Minutes |
 |---|---|---|
-| conversion | 3 corners, 3 tones each | 145 |
-| mismatch | 100 samples at slow, 3 nominal | 164 |
-| edges | 3 | 12.9 |
-| startup | 3 | 5.5 |
-| noise | 1 | 4.2 |
-| cmloop | 3 | 2.8 |
-| pole | 3 | 2.5 |
-| logic | 1 | under 0.1 |
-| bank sign-off: DRC, LVS, extraction, nominal DNL at 3 corners, layout fault | | 4.3 |
-| mixer faults: the bank wiring slip, rebuilt and rerun | | 2.1 |
-
-The whole of `.ci/run`, set-up and build included, took 43.1 minutes of wall time (284 CPU
-minutes) in that run, with a crossings run going on beside it at the lowest scheduling
-priority, and 44.4 minutes (294 CPU minutes) alone in the clean-clone run of 3f5b931, which
-printed the same figures to the last digit. That is within 45 minutes by less than a minute.
+| conversion | 3 corners, 3 tones and 2 parameter decks each | 194 (CPU) |
+| mismatch | 100 samples at slow, 3 nominal | 127 |
+| edges | 3 | 24 |
+| startup | 3 | 15 |
+| noise | 1 | 11 |
+| cmloop | 3 | 6 |
+| pole | 3 | 6 |
+| flow | 1, two threads | 6 |
+| logic | 1 | 0.2 |
+| mixer faults: bank wiring slip, driver chain, fold slip, each rerun at its row's corners | | 7.8 (wall) |
 
 ## Open work
 
-The error model (`model/mixer_model.py`), the nco's OpenROAD flow and their planted faults are not
-built yet, and their rows stand in `signoff/pending` with the rows and review items that are not
-met. Design failures met so far, with their causes and fixes, are in doc/failures.rst.
+Rows that are not met and parts of the specification that are not built stand in
+`signoff/pending`, each with its figure and reason; CI prints that list. The largest are the
+model's agreement with the transistors (3.8 and 5.3 dB pessimistic at typical and slow), the
+nco's setup at the slow library (its code outputs arrive 0.101 ns late for drivers clocked at
+the nco's own clock pin), the edge skew, the unit gm ro and the LO ripple. Design failures met
+so far, with their causes and fixes, are in doc/failures.rst.
