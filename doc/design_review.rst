@@ -218,11 +218,12 @@ results table names.
      - The mismatch bench's model takes each sample's weights from its own DC deck and draws
        the drivers' delay mismatch from the kit's threshold mismatch (model/driver_mismatch.py,
        2.1 to 2.3 ps per bit's handover at slow). The check run of the edges bench over 10
-       mismatch samples at slow read 2.7 to 4.5 ps, 1.3 to 2.0 times the drawn term
-       (benches/review/driver_mismatch.py, ``make review``). The term is kept as it is: a
-       random skew of 4 ps alone leaves at least 51 dB of model HRR3 in 95% of 200 draws, so
-       it moves a sample near 38 dB by well under 1 dB. Per-sample edges and the
-       corner's systematic terms are not simulated, see signoff/pending (model_sample_terms).
+       mismatch samples at slow (schematic bank, ``make review``, run of 2026-12-21) read 2.7
+       to 4.5 ps, 1.3 to 2.0 times the drawn term (benches/review/driver_mismatch.py). The
+       term is kept as it is: a random skew of 4 ps alone leaves at least 51 dB of model HRR3
+       in 95% of 200 draws, so it moves a sample near 38 dB by well under 1 dB. Per-sample
+       edges and the corner's systematic terms are not simulated, see signoff/pending
+       (model_sample_terms).
      - mismatch bench; review run of the edges bench with 10 samples.
    * - T5
      - The cascode drains put the output pole near 21 MHz against the stated 40 MHz.

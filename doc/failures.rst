@@ -265,7 +265,7 @@ the edge timing, so that term carries nearly all of the model's HRR3. At 137.5 M
 137.5 MHz (through the steering waveform's 2nd harmonic) is mixed to the IF by that
 code-dependent admittance, which is review finding R3's mechanism. With the 42 um load the
 model reads 33.4, 35.6 and 36.0 dB at typical, slow and fast against 37.2, 40.9 and 36.5 dB
-on transistors (signoff sim runs of this revision), so it agrees at fast and is 3.8 and
+on transistors (schematic, bank extracted, clean-clone CI run of cd94c0d), so it agrees at fast and is 3.8 and
 5.3 dB pessimistic at typical and slow. It did follow the load: it predicted 1.9 to 2.7 dB of
 HRR3 from the 32 to 42 um change, and the transistors gained more. What the model leaves out
 is not found; the charge moved at each steering transition, which also makes the LO ripple,
@@ -326,6 +326,7 @@ see above), but both figures came from the unsettled window. With the settled wi
 more HRR3 and 2 dB more HRR5 with 42 um at the three corners, because the output's voltage at
 137.5 MHz falls by about 30%. On transistors the 42 um load then read HRR3 37.2, 40.9 and
 36.5 dB and HRR5 44.7, 47.8 and 42.5 dB at typical, slow and fast, gain 19.3, 16.4 and
-18.8 dB, and a pole of 17.1, 14.5 and 21.1 MHz (signoff sim runs of this revision), so the
+18.8 dB, and a pole of 17.1, 14.5 and 21.1 MHz (schematic, bank extracted; signoff sim runs
+before the commit, and the same figures in the clean-clone CI run of cd94c0d), so the
 42 um load was kept: it meets HRR3, HRR5 and the load_pole row together.
 

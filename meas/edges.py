@@ -123,7 +123,7 @@ def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
     for name, level in (("level_n", level_n), ("level_p", level_p)):
         if not 0 < level < vdd:
             raise ValueError(f"{name} of {level:.4g} V lies outside 0 to {vdd:.4g} V")
-    names = [net_name(d, k, b) for k in range(BITS) for d in DESTINATIONS for b in BRANCHES]
+    names = NET_NAMES
     missing = [name for name in names if name not in nets]
     if missing:
         raise ValueError(f"no waveform for {', '.join(missing)}")
@@ -245,7 +245,7 @@ def run_steering(time, clock, nets, vdd, window):
     Every clock edge inside window whose next edge is also inside counts, so the code stream
     need not be known. nets maps every net name (en_p0 ... en_d_b6) to its waveform.
     """
-    names = [net_name(d, k, b) for k in range(BITS) for d in DESTINATIONS for b in BRANCHES]
+    names = NET_NAMES
     missing = [name for name in names if name not in nets]
     if missing:
         raise ValueError(f"no waveform for {', '.join(missing)}")
@@ -296,7 +296,7 @@ def run_figures(rundir, vdd, root):
     levels = ngspice_io.read_figures(rundir / "run.log", ["switch_level_n", "switch_level_p"])
     level_n, level_p = overlap_levels(levels["switch_level_n"], levels["switch_level_p"], vdd)
 
-    nets = [net_name(d, k, b) for k in range(BITS) for d in DESTINATIONS for b in BRANCHES]
+    nets = NET_NAMES
     data = ngspice_io.read_wrdata(rundir / "edges.txt")
     wanted = ["v(clk)", "v(vddd)"] + [f"v({NETS_IN}{name})" for name in nets]
     missing = [name for name in wanted if name not in data]
