@@ -23,6 +23,8 @@ cbd test sense_d 1
 vtest test vssa dc 0 ac 1
 
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 let margins = vector(2)
 let crossings = vector(2)
 let index = 0

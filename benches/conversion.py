@@ -50,6 +50,8 @@ RRF rf_src rf_in 50
 * from g, which the common-mode loop takes up (doc/failures.rst).
 .options method=gear klu rshunt=1e9
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * ngspice cuts trtol to 1 for the nco's XSPICE devices, which took 1.5 times the time

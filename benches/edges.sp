@@ -81,6 +81,8 @@ XPRP prp 0 prp vdda sg13_lv_pmos w=2u l=0.13u
 
 .options method=gear klu
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

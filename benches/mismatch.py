@@ -34,8 +34,10 @@ VN out_n vref 0
 VD xd vref 0
 {sources}
 * KLU halves the run time of the extracted bank against the default solver
-.options klu
+.options klu{solve}
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 {runs}
 .endc
 .end
@@ -52,6 +54,8 @@ COMMON_MODE_DECK = """* bank outputs at code 127 with the common-mode loop
 .include {root}/benches/static_loop.inc
 VRF rf_src 0 0
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 op
 let cm127_mv = ((v(out_p) + v(out_n))/2 - v(vref))*1e3
 let out127_mv = (v(out_p) - v(vref))*1e3
@@ -81,8 +85,17 @@ def gate_levels(to_p, to_n, vdd):
     return levels
 
 
+# At the slow process (-20 C) ngspice's direct Newton solve of the bank spends its 100
+# iterations and fails at every configuration before dynamic gmin stepping finds the point, so
+# the slow runs go straight to gmin stepping ('noopiter'; the weights of slow sample 1 came out
+# identical, in a quarter less time). At typical and fast the direct solve converges in 31 to 83
+# iterations and is kept.
+DIRECT_SOLVE_FAILS = {"ss"}
+
+
 def write_deck(path, header, netlist, schematics, vdd, extra=None, elements=""):
     """The weights deck; extra maps a configuration's index to more control lines for it."""
+    solve = " noopiter" if os.environ.get("SIGNOFF_PROCESS") in DIRECT_SOLVE_FAILS else ""
     nets = "\n+ ".join(" ".join(f"{n}{k}" for k in range(7)) for n in NETS)
     first = gate_levels(*CONFIGS[0], vdd)
     sources = "\n".join(f"V{name} {name} 0 {value}" for name, value in first.items())
@@ -97,7 +110,7 @@ def write_deck(path, header, netlist, schematics, vdd, extra=None, elements=""):
         runs += (extra or {}).get(index, [])
     path.write_text(DECK.format(header=header, netlist=netlist, schematics=schematics, vdd=vdd,
                                 half=vdd / 2, nets=nets, sources=sources + elements,
-                                runs="\n".join(runs)))
+                                runs="\n".join(runs), solve=solve))
 
 
 def bit_weights(figures):

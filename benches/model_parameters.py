@@ -34,6 +34,8 @@ VRF rf_src 0 DC 0 AC 1
 IP vref out_p DC 0 AC 0
 IN out_n vref DC 0 AC 0
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {sweep}

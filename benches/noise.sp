@@ -43,6 +43,8 @@ XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 + clk_nco vdda vssa vddd vssd mixer
 
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 foreach sg 0 1
   foreach cd 0 90 127 90
     alterparam code = $cd

@@ -18,6 +18,8 @@ iinp vssa out_p dc 0 ac 1
 iinn vssa out_n dc 0 ac 1 180
 
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 let poles = vector(2)
 let index = 0
 foreach cd 0 127

@@ -43,6 +43,8 @@ XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 
 .options method=gear reltol=1e-4
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 * live operating point first, with every supply at its full value
 alter @vdda[pwl] = [ 0 $&vfull 1 $&vfull ]
 alter @vddd[pwl] = [ 0 $&vfull 1 $&vfull ]

@@ -39,6 +39,8 @@ XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 
 .options method=gear reltol=1e-4 rshunt=1e9
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 save v(out_p) v(out_n) v(vdda) v(xmix.g)
 + v(xmix.xbank.xb6_0.gn) v(xmix.xbank.xb6_0.cnp) v(xmix.xbank.xb6_0.gp) v(xmix.xbank.xb6_0.cpp)
 + @n.xmix.xbank.xb6_0.xmn.nsg13_lv_nmos[vdss] @n.xmix.xbank.xb6_0.xcnp.nsg13_lv_nmos[vdss]

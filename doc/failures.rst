@@ -330,3 +330,42 @@ more HRR3 and 2 dB more HRR5 with 42 um at the three corners, because the output
 before the commit, and the same figures in the clean-clone CI run of cd94c0d), so the
 42 um load was kept: it meets HRR3, HRR5 and the load_pole row together.
 
+
+CI over its 45 minutes
+----------------------
+The clean-clone CI runs of 1402bb9 and cd94c0d took 53.5 and 52.5 minutes against the 45 of
+the plan. Four causes were found, and each was mended without touching a circuit or a limit:
+
+- The machine's ngspice 45 is built with OpenMP and loads the devices on two threads unless a
+  deck sets num_threads, and no deck did, so every CI run put two threads of each ngspice on
+  the 8 cores. Run alone, the mismatch bench's weights deck of slow sample 1 (from the CI run of
+  cd94c0d) took 33.5 s on two threads for 55.1 s of CPU, and 37.5 s on one thread for 36.6 s,
+  with the same weights. Every deck now sets one thread, and a test finds any .control section
+  that does not.
+- At the slow process ngspice's direct Newton solve of the bank never converges (still not
+  after 400 iterations), so each of the weights deck's five operating points spent 100
+  iterations on it before dynamic gmin stepping found the point. The slow runs now go straight
+  to gmin stepping ('noopiter'): 27.6 s for that deck in place of 36.1 s, with identical
+  weights. At typical and fast the direct solve converges in 31 to 83 iterations and is kept.
+- Coupling capacitors under 10 aF in the extracted bank (2647 of 12846, 6.8 fF of its 4813 fF
+  of coupling) cost the conversion transient a fifth of its CPU time: the 137.5 MHz tone at
+  typical took 22.1 CPU minutes with them and 17.8 with each split into halves to vssa, for a
+  gain of 19.2666 against 19.2661 dB and HRR3 of 37.199 against 37.188 dB (the 387.5 MHz tone
+  took 18.4 minutes). layout/bank_active.py now grounds them so, as an extraction deck's
+  coupling threshold does; every net keeps its total capacitance.
+- .ci/run ran the tests, the bank's configuration and the mixer's one after another; they are
+  independent and now run side by side.
+
+Trapezoidal integration misreads HRR3
+-------------------------------------
+To cut the conversion bench's CPU time, its 125 ns transients were run at typical with
+method=trap in place of gear. Trap took 17.1 to 17.8 CPU minutes a tone against gear's 22.1,
+but read HRR3 at 35.4 dB, 1.8 dB under gear's 37.2 dB. Runs at a tenth of the default reltol
+(1e-4) show which of the two is right: gear read a gain of 19.254 dB and HRR3 of 37.52 dB, trap
+19.255 dB and 37.43 dB, against 19.267 dB and 37.20 dB for gear at the default (137.5 and
+387.5 MHz tones from the decks of the clean-clone CI run of cd94c0d, schematic with the bank
+extracted, one thread each). Gear at the default tolerance is therefore within 0.3 dB of the
+converged HRR3, on the low side, and trap at the default is not; the bench keeps gear. In the
+same way, a 20 ps step cap in the edges bench in place of 10 ps (typical, same CI run's deck)
+saved a fifth of its time but moved every steering delay by 2.7 ps and the skew by 0.4 ps, so
+the 10 ps cap stays.

@@ -4,17 +4,25 @@
 The dummy ring has every terminal of every device on one rail, so it carries no current and
 no charge, and only slows each transient. Such devices are dropped. Devices that are exactly
 parallel (the same four nets, model and geometry, such as the two fingers of a cascode that
-the extraction splits) are kept as one instance with m set to their count. Wiring capacitors
-and every other line pass through unchanged.
+the extraction splits) are kept as one instance with m set to their count.
+
+A coupling capacitor under 10 aF between two nets is split into halves to vssa at its two
+nets, as an extraction deck's coupling threshold does, so every net keeps its total
+capacitance. In the bank these are 2647 of 12846 capacitors, 6.8 fF of its 4813 fF of
+coupling, and they cost the conversion transient a fifth of its CPU time for a change of
+0.011 dB in its HRR3 at typical (doc/failures.rst, CI over its 45 minutes). Every other
+capacitor and line passes through unchanged.
 """
 import sys
-from collections import Counter
+from collections import Counter, defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "build" / "extracted" / "bank.spice"
 TARGET = ROOT / "build" / "extracted" / "bank_active.spice"
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+COUPLING_FLOOR = 10e-18
+GROUND = "vssa"
 SIDE_PAIRS = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
 
 
@@ -37,12 +45,33 @@ def parse_device(line):
     return nets, model, tuple(sorted(parameters))
 
 
+def parse_capacitor(line):
+    """The two nets and the value in farad of one capacitor line."""
+    words = line.split()
+    if len(words) != 4:
+        raise ValueError(f"capacitor line is not 'name net net value': {line!r}")
+    try:
+        value = float(words[3])
+    except ValueError:
+        raise ValueError(f"capacitor value is not a number in farad: {line!r}") from None
+    return words[1], words[2], value
+
+
 def reduce_netlist(text):
-    """Netlist text without inert devices, with parallel devices merged; and counts."""
+    """Netlist text without inert devices, with parallel devices merged and the smallest
+    coupling capacitors grounded; and counts."""
     lines = text.splitlines()
     devices, kept = Counter(), []
-    dropped = 0
+    grounded = defaultdict(float)
+    dropped = coupling = 0
     for line in lines:
+        if line.startswith(("C", "c")):
+            first, second, value = parse_capacitor(line)
+            if value < COUPLING_FLOOR and GROUND not in (first, second) and first != second:
+                grounded[first] += value / 2
+                grounded[second] += value / 2
+                coupling += 1
+                continue
         if not line.startswith(("X", "x")):
             kept.append(line)
             continue
@@ -79,10 +108,14 @@ def reduce_netlist(text):
             words.append(f"m={count}")
         merged.append(" ".join(words))
 
+    merged += [f"CG{index} {net} {GROUND} {value:.6g}"
+               for index, (net, value) in enumerate(sorted(grounded.items()))]
+
     # devices go in front of the .ends of the one subcircuit
     end = max(i for i, line in enumerate(kept) if line.lower().startswith(".ends"))
     result = kept[:end] + merged + kept[end:]
-    counts = {"dropped": dropped, "devices": sum(devices.values()), "instances": len(devices)}
+    counts = {"dropped": dropped, "devices": sum(devices.values()), "instances": len(devices),
+              "grounded": coupling}
     return "\n".join(result) + "\n", counts
 
 
@@ -94,7 +127,8 @@ def main():
     text, counts = reduce_netlist(source.read_text())
     target.write_text(text)
     print(f"wrote {target}: {counts['dropped']} inert devices dropped, "
-          f"{counts['devices']} devices as {counts['instances']} instances")
+          f"{counts['devices']} devices as {counts['instances']} instances, "
+          f"{counts['grounded']} coupling capacitors grounded")
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ def devices(text):
 
 def test_inert_dropped_and_parallel_merged():
     text, counts = bank_active.reduce_netlist(NETLIST)
-    assert counts == {"dropped": 1, "devices": 5, "instances": 3}
+    assert counts == {"dropped": 1, "devices": 5, "instances": 3, "grounded": 0}
     found = devices(text)
     multiples = sorted(next((w for w in words if w.startswith("m=")), "m=1") for words in found)
     assert multiples == ["m=1", "m=2", "m=2"]
@@ -63,3 +63,52 @@ def test_missing_extraction_fails(tmp_path, monkeypatch):
                                      str(tmp_path / "out.spice")])
     with pytest.raises(FileNotFoundError):
         bank_active.main()
+
+
+COUPLED = NETLIST.replace("Cw0 out vcn 1.5e-16\n", """Cw0 out vcn 1.5e-16
+Cw1 out n1 4e-18
+Cw2 n1 n2 6e-18
+Cw3 out vssa 2e-18
+Cw4 n2 out 9.99e-18
+""")
+
+
+def capacitance(text):
+    """Total capacitance on each net, from every capacitor line."""
+    totals = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            _, first, second, value = line.split()
+            for net in (first, second):
+                totals[net] = totals.get(net, 0.0) + float(value)
+    return totals
+
+
+def test_small_coupling_grounded_and_totals_kept():
+    text, counts = bank_active.reduce_netlist(COUPLED)
+    assert counts["grounded"] == 3
+    # the 150 aF coupling and the capacitor that already goes to vssa stay as they were
+    assert "Cw0 out vcn 1.5e-16" in text and "Cw3 out vssa 2e-18" in text
+    assert not any(name in text for name in ("Cw1 ", "Cw2 ", "Cw4 "))
+    grounded = {line.split()[1]: float(line.split()[3]) for line in text.splitlines()
+                if line.startswith("CG")}
+    assert grounded == pytest.approx({"n1": 5e-18, "n2": 7.995e-18, "out": 6.995e-18})
+    before, after = capacitance(COUPLED), capacitance(text)
+    for net in ("out", "n1", "n2", "vcn"):
+        assert after[net] == pytest.approx(before[net])
+    assert text.index("CG") < text.index(".ends bank")
+
+
+def test_coupling_at_the_floor_stays():
+    text, counts = bank_active.reduce_netlist(COUPLED.replace("9.99e-18", "1e-17"))
+    assert counts["grounded"] == 2
+    assert "Cw4 n2 out 1e-17" in text
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Cw1 out n1\n", "name net net value"),
+    ("Cw1 out n1 4aF\n", "not a number"),
+])
+def test_garbled_capacitor_fails(line, message):
+    with pytest.raises(ValueError, match=message):
+        bank_active.reduce_netlist(COUPLED.replace("Cw1 out n1 4e-18\n", line))

@@ -87,3 +87,12 @@ def test_garbled_noise_line_fails():
     text = noise_log([1e-9] * 8, [1e-9] * 8).replace("source", "src", 1)
     with pytest.raises(ValueError, match="garbled"):
         noise_post.read_densities(text)
+
+
+@pytest.mark.parametrize("process, skipped", [("ss", True), ("tt", False), ("ff", False)])
+def test_direct_solve_skipped_at_slow_only(tmp_path, monkeypatch, process, skipped):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    deck = tmp_path / "weights.sp"
+    mismatch.write_deck(deck, "header.spice", "cells.spice", "", 1.2)
+    options = [line for line in deck.read_text().splitlines() if line.startswith(".options")]
+    assert options == [".options klu noopiter" if skipped else ".options klu"]

@@ -56,6 +56,8 @@ venb6 enb6 0 {vdd*(1-bit(code,6)*sign)}
 vedb6 edb6 0 {vdd*bit(code,6)}
 XLOAD out_p out_n xd vref 0 load
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 let cmin = 1
 let cmax = 0
 foreach sg 0 1

@@ -31,6 +31,8 @@ CLP out_p 0 3p
 CLN out_n 0 3p
 .options method=gear reltol=1e-5
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p 100n 0 5p

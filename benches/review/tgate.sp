@@ -9,6 +9,8 @@ XN o gn x 0 sg13_lv_nmos w=16u l=0.13u ng=8
 XP o gp x vdd_b sg13_lv_pmos w=32u l=0.13u ng=16
 VB vdd_b 0 {vdd}
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 op
 let tgate_ohm = 0.01/abs(i(vo))
 print tgate_ohm

@@ -12,6 +12,8 @@ vn out_n vref 0
 vd xd vref 0
 
 .control
+* one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run
+set num_threads=1
 * balance point
 * The common-mode loop trims g until the bank's nmos and pmos currents are equal. A secant
 * search on the current into g does the same for this one slice.

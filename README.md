@@ -172,7 +172,9 @@ bit. `signoff/bank.toml` holds its DRC, LVS and extraction and one row on the ba
 whole-circuit bench simulates the extracted bank: `make extract` runs `signoff extract` and then
 `layout/bank_active.py`, which drops the dummy ring (every terminal on one rail, so no current
 and no charge) and keeps exactly parallel fingers as one instance with m, which halves the
-bank's simulated MOS count. `doc/bank_layout.png` is generated from the GDS by
+bank's simulated MOS count, and splits each coupling capacitor under 10 aF into halves to vssa
+(2647 of them, 6.8 fF of the bank's 4813 fF of coupling), which keeps every net's total
+capacitance and saves the conversion transient a fifth of its CPU time. `doc/bank_layout.png` is generated from the GDS by
 `layout/bank_image.py` (`make layout-image`).
 
 ## Running it
