@@ -47,9 +47,9 @@ and trims g through the same node that the replica biases.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit cd94c0d (`.ci/run`, spec/values.csv
+The figures below are from the clean-clone CI run of commit 8ba7928 (`.ci/run`, spec/values.csv
 of build/signoff/mixer), with every block on its schematic but the bank, which is simulated from
-its extracted layout (capacitance only, dummy ring left out). signoff labels these rows "on the
+its extracted layout (capacitance only, dummy ring left out, coupling under 10 aF grounded). signoff labels these rows "on the
 schematic" because the other blocks are not drawn. "model" marks the error model's figures,
 "routed nco" the stock flow's and "RTL" the logic bench's. The table is printed by
 `doc/plots.py --markdown` from that run; doc/datasheet.rst holds the same table with the
@@ -59,13 +59,13 @@ plots.
 |---|---|---|---|---|---|
 | gain_typical | at least 12 dB | 19.27 |  |  | schematic, bank extracted |
 | gain | at least 12 dB | 19.27 | 16.42 | 18.8 | schematic, bank extracted |
-| hrr3 | at least 35 dB | 37.2 | 40.92 | 36.55 | schematic, bank extracted |
-| hrr5 | at least 35 dB | 44.65 | 47.78 | 42.45 | schematic, bank extracted |
+| hrr3 | at least 35 dB | 37.19 | 40.23 | 36.46 | schematic, bank extracted |
+| hrr5 | at least 35 dB | 45.22 | 47.33 | 42.29 | schematic, bank extracted |
 | dnl_yield | at least 0.95 share of samples |  | 100% |  | schematic, bank extracted |
 | model_hrr3_yield | at least 0.95 share of samples |  | 100% |  | model, sample weights |
 | noise_figure | at most 12 dB | 6.259 |  |  | schematic, bank extracted |
-| power | at most 9 mW | 6.652 |  |  | schematic, bank extracted |
-| model_agreement | at most 3 dB | 3.756 | 5.338 | 0.5729 | model against schematic |
+| power | at most 9 mW | 6.651 |  |  | schematic, bank extracted |
+| model_agreement | at most 3 dB | 3.742 | 4.646 | 0.4985 | model against schematic |
 | bias_startup | at most 50 us | 14.28 | 24.05 | 11 | schematic, bank extracted |
 | logic_bench | at most 0 count | 0 |  |  | RTL |
 | logic_reset | at most 0 count | 0 |  |  | RTL |
@@ -75,9 +75,9 @@ plots.
 | iip3 | at least 0 dBm (stretch) | 2.891 |  |  | model, fitted slice |
 | dnl_nominal | at most 0.5 LSB | 3e-05 | 6e-05 | 0.00022 | schematic, bank extracted |
 | load_pole | at least 10 and at most 25 MHz | 17.12 | 14.52 | 21.08 | schematic, bank extracted |
-| edge_skew | at most 4 ps | 14.15 | 22.15 | 10.55 | schematic, bank extracted |
-| edge_overlap | at least 0 ps | 32.41 | 33.69 | 31.76 | schematic, bank extracted |
-| driver_droop | at most 10 mV | 6.869 | 5.733 | 8.282 | schematic, bank extracted |
+| edge_skew | at most 4 ps | 14.15 | 22.12 | 10.55 | schematic, bank extracted |
+| edge_overlap | at least 0 ps | 32.4 | 33.69 | 31.76 | schematic, bank extracted |
+| driver_droop | at most 10 mV | 6.868 | 5.733 | 8.281 | schematic, bank extracted |
 | model_hrr3_nominal | at least 40 dB | 60.95 | 60.18 | 61.2 | model, bench edges |
 | cm_loop_phase | at least 45 deg | 85.65 | 89.31 | 88.29 | schematic, bank extracted |
 
@@ -107,8 +107,8 @@ signoff/pending with their figures: model agreement, the nco's setup at the slow
 edge skew, the model's per-sample terms and noise, the unit gm ro, the LO ripple, two review
 cases, the crossings and the CI time. `signoff run signoff/mixer.toml` therefore ends in
 SIGNOFF OPEN, not PASS; `signoff run signoff/bank.toml` ends in SIGNOFF PASS (DRC clean, LVS
-match, area 88,281 um2). All four planted faults are caught: the bank wiring slip by
-dnl_nominal, the missing via by LVS, the bit-6 driver built for one unit's load by
+match, area 88,281 um2). All four planted faults are caught: the bank wiring slip by the
+bank configuration's dnl_nominal (2.0 LSB at every corner), the missing via by LVS, the bit-6 driver built for one unit's load by
 model_hrr3_nominal (27.1 to 33.4 dB against 40), and the fold slip by the logic bench.
 
 ## Error model
@@ -226,7 +226,7 @@ CPU time of a lone run.
 
 Rows that are not met and parts of the specification that are not built stand in
 `signoff/pending`, each with its figure and reason; CI prints that list. The largest are the
-model's agreement with the transistors (3.8 and 5.3 dB pessimistic at typical and slow), the
+model's agreement with the transistors (3.7 and 4.6 dB pessimistic at typical and slow), the
 nco's setup at the slow library (its code outputs arrive 0.101 ns late for drivers clocked at
 the nco's own clock pin), the edge skew, the unit gm ro and the LO ripple. Design failures met
 so far, with their causes and fixes, are in doc/failures.rst.
