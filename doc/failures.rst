@@ -334,7 +334,7 @@ before the commit, and the same figures in the clean-clone CI run of cd94c0d), s
 CI over its 45 minutes
 ----------------------
 The clean-clone CI runs of 1402bb9 and cd94c0d took 53.5 and 52.5 minutes against the 45 of
-the plan. Four causes were found, and each was mended without touching a circuit or a limit:
+the plan. Five causes were found, and each was mended without touching a circuit or a limit:
 
 - The machine's ngspice 45 is built with OpenMP and loads the devices on two threads unless a
   deck sets num_threads, and no deck did, so every CI run put two threads of each ngspice on
@@ -352,9 +352,26 @@ the plan. Four causes were found, and each was mended without touching a circuit
   typical took 22.1 CPU minutes with them and 17.8 with each split into halves to vssa, for a
   gain of 19.2666 against 19.2661 dB and HRR3 of 37.199 against 37.188 dB (the 387.5 MHz tone
   took 18.4 minutes). layout/bank_active.py now grounds them so, as an extraction deck's
-  coupling threshold does; every net keeps its total capacitance.
+  coupling threshold does; every net keeps its total capacitance. Over the whole CI run of
+  8ba7928 the other corners' figures moved further than at typical: HRR3 at slow from 40.92 to
+  40.23 dB, HRR5 by -0.45 to +0.57 dB, gain by 0.003 dB at most; every row that was met is
+  still met.
 - .ci/run ran the tests, the bank's configuration and the mixer's one after another; they are
   independent and now run side by side.
+- With these mended, the CI run of 8ba7928 took 44.6 minutes: a bench phase of 33.5 minutes
+  and a fault phase of 10.6. signoff gives each planted fault of a configuration an equal share
+  of the cores, two each for the mixer's three, so the drivers' fault ran the edges bench at
+  typical and slow and only then at fast. The bank's wiring slip, which the dnl_nominal row of
+  the bank's own configuration catches as well (2.0 LSB at every corner), now stands there, and
+  the mixer's two faults get four cores each: in the CI run of 4c2fa28 the fault phase took 6.0
+  minutes.
+
+That run still took 50.3 minutes, because its bench phase took 43.5 minutes against 33.5: the
+machine ran slower, and the conversion bench printed 70.4 to 71.9 CPU minutes a corner against
+55.8 to 56.5 for the same decks (the weights deck of slow sample 1, alone on an idle machine,
+took 26.9 s of CPU at 15:00 and 36.9 s at 18:15 on the same day). CI time is therefore still
+open (signoff/pending, ci_time); what is left to cut is the conversion bench's nine 125 ns
+transients, two thirds of the bench phase's CPU time.
 
 Trapezoidal integration misreads HRR3
 -------------------------------------

@@ -168,7 +168,8 @@ holds the reference nco that the logic bench checks against.
 The bank is the only drawn block. `layout/bank.py` places the kit's PCells one at a time in a
 common-centroid array (every bit point-symmetric about the centre cell), with a ring of dummy
 slices and decap rows, and routes each bit's switch-gate nets so that their load grows with the
-bit. `signoff/bank.toml` holds its DRC, LVS and extraction and one row on the bank alone. Every
+bit. `signoff/bank.toml` holds its DRC, LVS and extraction, one row on the bank alone and its two
+planted faults (the missing via and the wiring slip). Every
 whole-circuit bench simulates the extracted bank: `make extract` runs `signoff extract` and then
 `layout/bank_active.py`, which drops the dummy ring (every terminal on one rail, so no current
 and no charge) and keeps exactly parallel fingers as one instance with m, which halves the
@@ -200,27 +201,20 @@ and results table from the last sign-off run (it installs matplotlib if it is mi
 
 ## Simulation time
 
-The clean-clone CI run of cd94c0d took 52.5 minutes of wall time on 8 cores, set-up and build
-included, against the 45 minutes of the plan (signoff/pending, ci_time). The bench phase took
-39 minutes (12:49 to 13:29 in that run), set by the conversion bench, and signoff then ran the
-three planted faults one after another for 7.8 minutes. The figures below come from that run:
-the conversion bench prints its own CPU time (the three tones and the model's two parameter
-decks run in parallel at each corner), and the others are the sums of their run folders' start
-to end times, one ngspice thread each, taken while every core was busy, so they overstate the
-CPU time of a lone run.
-
-| Bench | Runs | Minutes |
-|---|---|---|
-| conversion | 3 corners, 3 tones and 2 parameter decks each | 194 (CPU) |
-| mismatch | 100 samples at slow, 3 nominal | 127 |
-| edges | 3 | 24 |
-| startup | 3 | 15 |
-| noise | 1 | 11 |
-| cmloop | 3 | 6 |
-| pole | 3 | 6 |
-| flow | 1, two threads | 6 |
-| logic | 1 | 0.2 |
-| mixer faults: bank wiring slip, driver chain, fold slip, each rerun at its row's corners | | 7.8 (wall) |
+The clean-clone CI run of 8ba7928 took 44.6 minutes of wall time on 8 cores, set-up and build
+included, and that of 4c2fa28, whose code and figures are the same, took 50.3 minutes, against
+the 45 minutes of the plan (signoff/pending, ci_time). Every ngspice runs one thread; the tests,
+the bank's configuration and the mixer's run side by side. In the run of 8ba7928 the mixer's
+bench phase took 33.5 minutes and its fault phase 10.6, because signoff gave each of its three
+faults two cores and the drivers' fault ran the edges bench in two rounds; 4c2fa28 moved the
+bank's wiring slip to the bank's configuration, and its fault phase took 6.0 minutes. Its bench
+phase took 43.5 minutes, because the machine ran slower: the conversion bench printed 70.4 to
+71.9 CPU minutes a corner against 55.8 to 56.5 in the run of 8ba7928, for the same decks, and
+the mismatch bench's weights deck of slow sample 1, run alone on an idle machine, took 26.9 s of
+CPU at 15:00 and 36.9 s at 18:15 on the same day. The conversion bench's nine 125 ns transients
+(about 18 CPU minutes each at the faster speed) are two thirds of the CPU time of the bench
+phase, and the 100 mismatch samples most of the rest. doc/failures.rst (CI over its 45 minutes)
+records what was mended and what each change saved.
 
 ## Open work
 
