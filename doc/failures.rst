@@ -346,10 +346,11 @@ the plan. Five causes were found, and each was mended without touching a circuit
   after 400 iterations), so each of the weights deck's five operating points spent 100
   iterations on it before dynamic gmin stepping found the point. The slow runs now go straight
   to gmin stepping ('noopiter'): 27.6 s for that deck in place of 36.1 s, with identical
-  weights. At typical and fast the direct solve converges in 31 to 83 iterations and is kept.
+  weights (slow sample 1's deck from the CI run of cd94c0d, extracted bank, run alone). At typical and fast the direct solve converges in 31 to 83 iterations and is kept.
 - Coupling capacitors under 10 aF in the extracted bank (2647 of 12846, 6.8 fF of its 4813 fF
   of coupling) cost the conversion transient a fifth of its CPU time: the 137.5 MHz tone at
-  typical took 22.1 CPU minutes with them and 17.8 with each split into halves to vssa, for a
+  typical (deck of the CI run of cd94c0d, schematic with the bank extracted, run alone on one
+  thread) took 22.1 CPU minutes with them and 17.8 with each split into halves to vssa, for a
   gain of 19.2666 against 19.2661 dB and HRR3 of 37.199 against 37.188 dB (the 387.5 MHz tone
   took 18.4 minutes). layout/bank_active.py now grounds them so, as an extraction deck's
   coupling threshold does; every net keeps its total capacitance. Over the whole CI run of
