@@ -1,4 +1,4 @@
-* Common-mode loop gain, broken at the three sense inputs, at static codes
+* Common-mode loop gain, broken at the two sense inputs, at static codes
 .param vdd={vdd} code=0 sign=0
 .include $ROOT/cells/bank.sp
 .include $ROOT/benches/static_bank.inc
@@ -10,16 +10,14 @@ vrf rf_src 0 0
 rrf rf_src rf_in 50
 XCPL rf_in g vssa coupling
 XBIAS g vcn vcp vdda vssa bias
-XLOAD out_p out_n xd vref vssa load
+XLOAD out_p out_n vref vssa load
 
 * loop break: DC through 1 GH, the test voltage through 1 F onto every sense input
-XCMFB sense_p sense_n sense_d vref g vdda vssa cmfb
+XCMFB sense_p sense_n vref g vdda vssa cmfb
 lbp out_p sense_p 1g
 lbn out_n sense_n 1g
-lbd xd sense_d 1g
 cbp test sense_p 1
 cbn test sense_n 1
-cbd test sense_d 1
 vtest test vssa dc 0 ac 1
 
 .control
@@ -32,7 +30,7 @@ foreach cd 0 127
   alterparam code = $cd
   reset
   ac dec 40 1k 1g
-  let loop = -(v(out_p) + v(out_n) + v(xd))/3
+  let loop = -(v(out_p) + v(out_n))/2
   let gain = abs(loop)
   let phase = 180*cph(loop)/pi
   meas ac funity when gain=1 fall=1

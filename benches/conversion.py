@@ -83,7 +83,7 @@ def harness_text(process):
     return harness.replace("$ROOT", str(ROOT))
 
 
-# The wanted tone's run also keeps the clock and the 42 switch-gate nets, whose edges give the
+# The wanted tone's run also keeps the clock and the 36 switch-gate nets, whose edges give the
 # model its steering delays
 STEERING_NETS = " v(clk)" + "".join(f" v(xmix.{name})" for name in edges.NET_NAMES)
 
@@ -159,6 +159,18 @@ def main():
     print(f"hrr5_db = {hrr5:.4f}")
     print(f"power_mw = {power:.4f}")
     print(f"lo_ripple_mv = {conversion.worst_lo_ripple_mv(outputs):.3f}")
+
+    # The two voltages that the output admittance would mix to the IF, from the 3rd-harmonic
+    # tone's run, and the widest excursion of either output over the three runs
+    waves = runs[3]
+    common, differential = conversion.admittance_mixing_mv(waves["time"], waves["v(out_p)"],
+                                                           waves["v(out_n)"], 3)
+    print(f"cm137_mv = {common:.4f}")
+    print(f"diff262_mv = {differential:.4f}")
+    swing = max(conversion.peak_swing_mv(runs[h]["time"], [runs[h]["v(out_p)"],
+                                                           runs[h]["v(out_n)"]], vdd / 2)
+                for h in runs)
+    print(f"peak_swing_mv = {swing:.3f}")
 
     # Error model from this corner's parameter runs and the wanted tone's steering edges
     waves = runs[1]

@@ -25,28 +25,28 @@ XPNCO nco_clkb clk_nco vddd vddd sg13_lv_pmos w=1u l=0.13u
 * code sources, as benches/edges_codes.py prints them
 VM0 m0_src 0 PWL(
 + 0n 0 4.275n 0 4.325n {vdd} 5.275n {vdd} 5.325n 0 8.275n 0 8.325n {vdd} 9.275n {vdd}
-+ 9.325n 0 10.275n 0 10.325n {vdd} 13.275n {vdd} 13.325n 0)
++ 9.325n 0 10.275n 0 10.325n {vdd} 14.275n {vdd} 14.325n 0)
 VM1 m1_src 0 PWL(
-+ 0n 0 3.275n 0 3.325n {vdd} 6.275n {vdd} 6.325n 0 7.275n 0 7.325n {vdd} 13.275n {vdd}
-+ 13.325n 0)
++ 0n 0 3.275n 0 3.325n {vdd} 6.275n {vdd} 6.325n 0 7.275n 0 7.325n {vdd} 14.275n {vdd}
++ 14.325n 0)
 VM2 m2_src 0 PWL(
 + 0n 0 4.275n 0 4.325n {vdd} 5.275n {vdd} 5.325n 0 8.275n 0 8.325n {vdd} 9.275n {vdd}
-+ 9.325n 0 10.275n 0 10.325n {vdd} 13.275n {vdd} 13.325n 0)
++ 9.325n 0 10.275n 0 10.325n {vdd} 14.275n {vdd} 14.325n 0)
 VM3 m3_src 0 PWL(
-+ 0n 0 3.275n 0 3.325n {vdd} 6.275n {vdd} 6.325n 0 7.275n 0 7.325n {vdd} 13.275n {vdd}
-+ 13.325n 0)
++ 0n 0 3.275n 0 3.325n {vdd} 6.275n {vdd} 6.325n 0 7.275n 0 7.325n {vdd} 14.275n {vdd}
++ 14.325n 0)
 VM4 m4_src 0 PWL(
-+ 0n 0 3.275n 0 3.325n {vdd} 6.275n {vdd} 6.325n 0 7.275n 0 7.325n {vdd} 13.275n {vdd}
-+ 13.325n 0)
++ 0n 0 3.275n 0 3.325n {vdd} 6.275n {vdd} 6.325n 0 7.275n 0 7.325n {vdd} 14.275n {vdd}
++ 14.325n 0)
 VM5 m5_src 0 PWL(
 + 0n 0 4.275n 0 4.325n {vdd} 5.275n {vdd} 5.325n 0 8.275n 0 8.325n {vdd} 9.275n {vdd}
-+ 9.325n 0 10.275n 0 10.325n {vdd} 13.275n {vdd} 13.325n 0)
++ 9.325n 0 10.275n 0 10.325n {vdd} 14.275n {vdd} 14.325n 0)
 VM6 m6_src 0 PWL(
-+ 0n 0 3.275n 0 3.325n {vdd} 6.275n {vdd} 6.325n 0 7.275n 0 7.325n {vdd} 13.275n {vdd}
-+ 13.325n 0)
++ 0n 0 3.275n 0 3.325n {vdd} 6.275n {vdd} 6.325n 0 7.275n 0 7.325n {vdd} 14.275n {vdd}
++ 14.325n 0)
 VS s_src 0 PWL(
-+ 0n 0 6.275n 0 6.325n {vdd} 10.275n {vdd} 10.325n 0 11.275n 0 11.325n {vdd} 12.275n {vdd}
-+ 12.325n 0 13.275n 0 13.325n {vdd} 14.275n {vdd} 14.325n 0)
++ 0n 0 6.275n 0 6.325n {vdd} 11.275n {vdd} 11.325n 0 13.275n 0 13.325n {vdd} 15.275n {vdd}
++ 15.325n 0 17.275n 0 17.325n {vdd})
 
 * nco output resistance, magnitude bits on code0 to code6 and the sign on code7
 RM0 m0_src code0 1k
@@ -69,13 +69,13 @@ XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 * slice on the bank's bias nets, steered to vref, gives that source voltage, and each probe
 * device copies it and reports the threshold there. The sum is the level at which the
 * measurement times the make before break.
-XPROBE xmix.g vref vref vref vdda 0 0 0 vdda vdda xmix.vcn xmix.vcp vdda 0 slice
+XPROBE xmix.g vref vref vdda 0 0 vdda xmix.vcn xmix.vcp vdda 0 slice
 BPRN prn 0 V=v(xprobe.gn)
 XPRN prn vdda prn 0 sg13_lv_nmos w=2u l=0.13u
 BPRP prp 0 V=v(xprobe.gp)
 XPRP prp 0 prp vdda sg13_lv_pmos w=2u l=0.13u
 
-* Every flop starts at code 0 (all slices to xd), held until the first clock edge
+* Every flop starts at code +0, the state that reset leaves, held until the first clock edge
 .param hold_code=0 hold_sign=0 hold_fade=30p
 .include $ROOT/benches/hold.inc
 
@@ -91,17 +91,19 @@ let switch_level_p = v(prp) - abs(@n.xprp.nsg13_lv_pmos[vth])
 echo "switch_level_n = $&switch_level_n"
 echo "switch_level_p = $&switch_level_p"
 
-* clock, supply and the 42 switch-gate nets
+* clock, supply and the 36 switch-gate nets
 save v(clk) v(vddd) i(vddd)
-save v(xmix.en_p0) v(xmix.en_n0) v(xmix.en_d0) v(xmix.en_p_b0) v(xmix.en_n_b0) v(xmix.en_d_b0)
-save v(xmix.en_p1) v(xmix.en_n1) v(xmix.en_d1) v(xmix.en_p_b1) v(xmix.en_n_b1) v(xmix.en_d_b1)
-save v(xmix.en_p2) v(xmix.en_n2) v(xmix.en_d2) v(xmix.en_p_b2) v(xmix.en_n_b2) v(xmix.en_d_b2)
-save v(xmix.en_p3) v(xmix.en_n3) v(xmix.en_d3) v(xmix.en_p_b3) v(xmix.en_n_b3) v(xmix.en_d_b3)
-save v(xmix.en_p4) v(xmix.en_n4) v(xmix.en_d4) v(xmix.en_p_b4) v(xmix.en_n_b4) v(xmix.en_d_b4)
-save v(xmix.en_p5) v(xmix.en_n5) v(xmix.en_d5) v(xmix.en_p_b5) v(xmix.en_n_b5) v(xmix.en_d_b5)
-save v(xmix.en_p6) v(xmix.en_n6) v(xmix.en_d6) v(xmix.en_p_b6) v(xmix.en_n_b6) v(xmix.en_d_b6)
-tran 2p 15.8n 0 10p
+save v(xmix.en_p0) v(xmix.en_n0) v(xmix.en_p_b0) v(xmix.en_n_b0)
+save v(xmix.en_p1) v(xmix.en_n1) v(xmix.en_p_b1) v(xmix.en_n_b1)
+save v(xmix.en_p2) v(xmix.en_n2) v(xmix.en_p_b2) v(xmix.en_n_b2)
+save v(xmix.en_p3) v(xmix.en_n3) v(xmix.en_p_b3) v(xmix.en_n_b3)
+save v(xmix.en_p4) v(xmix.en_n4) v(xmix.en_p_b4) v(xmix.en_n_b4)
+save v(xmix.en_p5) v(xmix.en_n5) v(xmix.en_p_b5) v(xmix.en_n_b5)
+save v(xmix.en_p6) v(xmix.en_n6) v(xmix.en_p_b6) v(xmix.en_n_b6)
+save v(xmix.en_pha) v(xmix.en_nha) v(xmix.en_p_bha) v(xmix.en_n_bha)
+save v(xmix.en_phb) v(xmix.en_nhb) v(xmix.en_p_bhb) v(xmix.en_n_bhb)
+tran 2p 19.8n 0 10p
 
-wrdata edges.txt v(clk) v(vddd) i(vddd) v(xmix.en_p0) v(xmix.en_n0) v(xmix.en_d0) v(xmix.en_p_b0) v(xmix.en_n_b0) v(xmix.en_d_b0) v(xmix.en_p1) v(xmix.en_n1) v(xmix.en_d1) v(xmix.en_p_b1) v(xmix.en_n_b1) v(xmix.en_d_b1) v(xmix.en_p2) v(xmix.en_n2) v(xmix.en_d2) v(xmix.en_p_b2) v(xmix.en_n_b2) v(xmix.en_d_b2) v(xmix.en_p3) v(xmix.en_n3) v(xmix.en_d3) v(xmix.en_p_b3) v(xmix.en_n_b3) v(xmix.en_d_b3) v(xmix.en_p4) v(xmix.en_n4) v(xmix.en_d4) v(xmix.en_p_b4) v(xmix.en_n_b4) v(xmix.en_d_b4) v(xmix.en_p5) v(xmix.en_n5) v(xmix.en_d5) v(xmix.en_p_b5) v(xmix.en_n_b5) v(xmix.en_d_b5) v(xmix.en_p6) v(xmix.en_n6) v(xmix.en_d6) v(xmix.en_p_b6) v(xmix.en_n_b6) v(xmix.en_d_b6)
+wrdata edges.txt v(clk) v(vddd) i(vddd) v(xmix.en_p0) v(xmix.en_n0) v(xmix.en_p_b0) v(xmix.en_n_b0) v(xmix.en_p1) v(xmix.en_n1) v(xmix.en_p_b1) v(xmix.en_n_b1) v(xmix.en_p2) v(xmix.en_n2) v(xmix.en_p_b2) v(xmix.en_n_b2) v(xmix.en_p3) v(xmix.en_n3) v(xmix.en_p_b3) v(xmix.en_n_b3) v(xmix.en_p4) v(xmix.en_n4) v(xmix.en_p_b4) v(xmix.en_n_b4) v(xmix.en_p5) v(xmix.en_n5) v(xmix.en_p_b5) v(xmix.en_n_b5) v(xmix.en_p6) v(xmix.en_n6) v(xmix.en_p_b6) v(xmix.en_n_b6) v(xmix.en_pha) v(xmix.en_nha) v(xmix.en_p_bha) v(xmix.en_n_bha) v(xmix.en_phb) v(xmix.en_nhb) v(xmix.en_p_bhb) v(xmix.en_n_bhb)
 .endc
 .end

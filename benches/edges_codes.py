@@ -2,10 +2,14 @@
 """Code sequence of the edges bench and the PWL code sources that benches/edges.sp holds."""
 
 # Sign-magnitude code taken by the drivers at rising clock edge 1, 2, ... (at 1 ns, 2 ns, ...).
-# One period of FCW 128, then sign flips at full magnitude, then a sign flip at zero
-# magnitude, which must move no net.
+# One period of FCW 128, then sign flips at full magnitude and at zero magnitude. At zero
+# every group changes sides, bit 6 against all the others. The sign never flips on two
+# edges in a row, so a bit-6 edge that comes more than a period late is still timed.
 FCW128 = ["+0", "+90", "+127", "+90", "-0", "-90", "-127", "-90"]
-CODES = ["+0", "+0"] + FCW128 + ["+127", "-127", "+127", "-0", "+0"]
+CODES = ["+0", "+0"] + FCW128 + ["-127", "+127", "+127", "-127", "-0", "+0", "+0", "-0", "-0"]
+
+# steering groups in the order of the switch-gate nets: bits 0 to 6, then halves A and B
+GROUPS = ("0", "1", "2", "3", "4", "5", "6", "ha", "hb")
 
 PERIOD_NS = 1.0
 CLOCK_TO_CODE_NS = 0.3
@@ -20,11 +24,18 @@ def magnitude(code):
     return abs(int(code))
 
 
-def destination(code, bit):
-    """Where bit sends its slices' current under code: 'p', 'n' or 'd'."""
-    if not (magnitude(code) >> bit) & 1:
-        return "d"
-    return "n" if sign(code) else "p"
+def destination(code, group):
+    """Output that group steers its current to under code, 'p' or 'n' (offset binary)."""
+    m, s = magnitude(code), sign(code)
+    if group == "ha":
+        up = (m & 1) | s
+    elif group == "hb":
+        up = (1 - (m & 1)) & s
+    elif group == "6":
+        up = 1 - s
+    else:
+        up = ((m >> (int(group) + 1)) & 1) ^ s
+    return "p" if up else "n"
 
 
 def level(code, bit):

@@ -44,7 +44,8 @@ XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 + clk_nco vdda vssa vddd vssd mixer
 
 
-* Every driver flop starts at code 0 (all slices to xd), the state that reset leaves.
+* Every driver flop starts at code +0, the state that reset leaves (bits 0 to 5 and the split
+* unit on out_n, bit 6 on out_p).
 * The latch pulls fade with a 30 ps time constant, because a step or a kinked release stops
 * the slow corner with "timestep too small".
 .param hold_code=0 hold_sign=0 hold_fade=30p

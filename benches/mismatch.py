@@ -13,10 +13,13 @@ sys.path.insert(0, str(ROOT))
 from meas import ngspice_io, weights  # noqa: E402
 from model import driver_mismatch, mixer_model  # noqa: E402
 
-# The first configuration steers every bit to xd. The bleeds beside the switches then put the
-# same small current on out_p and out_n in every configuration, and that baseline is taken off.
-# Each of the others steers one bit to out_p and another (or none) to out_n.
-CONFIGS = [(None, None), (6, 5), (4, 3), (2, 1), (0, None)]
+# Groups of the bank in the order of the weights: bits 0 to 6, then the split unit's halves
+GROUPS = ["0", "1", "2", "3", "4", "5", "6", "ha", "hb"]
+
+# The first configuration steers every group to out_n, and each of the others moves one group
+# to out_p. The bleeds beside the switches put a small current on the other output in every
+# configuration, the same whatever is steered, and that baseline is taken off.
+CONFIGS = [None] + list(range(len(GROUPS)))
 
 DECK = """* bank DC weights
 .include {header}
@@ -26,12 +29,11 @@ VDDA vdda 0 {vdd}
 VREF vref 0 {half}
 XBIAS gb vcn vcp vdda 0 bias
 VOFF g gb DC 0 AC 1
-XBANK g out_p out_n xd
+XBANK g out_p out_n
 + {nets}
 + vcn vcp vdda 0 bank
 VP out_p vref 0
 VN out_n vref 0
-VD xd vref 0
 {sources}
 * KLU halves the run time of the extracted bank against the default solver
 .options klu{solve}
@@ -43,7 +45,7 @@ set num_threads=1
 .end
 """
 
-# The common-mode loop closed around the bank, all of it steered to out_p
+# The common-mode loop closed around the bank at code +127
 COMMON_MODE_DECK = """* bank outputs at code 127 with the common-mode loop
 .include {header}
 .include {netlist}
@@ -64,7 +66,7 @@ print cm127_mv out127_mv
 .end
 """
 
-NETS = ["en_p", "en_n", "en_d", "en_p_b", "en_n_b", "en_d_b"]
+NETS = ["en_p", "en_n", "en_p_b", "en_n_b"]
 
 # Model HRR3 that a sample must reach
 MODEL_HRR3_MIN_DB = 38.0
@@ -73,15 +75,15 @@ MODEL_HRR3_MIN_DB = 38.0
 AROUND_BANK = ["bias", "coupling", "load", "cmfb", "bank"]
 
 
-def gate_levels(to_p, to_n, vdd):
-    """Switch-gate voltages of every bit for one configuration."""
+def gate_levels(to_p, vdd):
+    """Switch-gate voltages of every group, group to_p (an index) on out_p and the rest on out_n."""
     levels = {}
-    for k in range(7):
-        side = "p" if k == to_p else "n" if k == to_n else "d"
-        for dest in "pnd":
+    for index, group in enumerate(GROUPS):
+        side = "p" if index == to_p else "n"
+        for dest in "pn":
             on = dest == side
-            levels[f"en_{dest}{k}"] = vdd if on else 0.0
-            levels[f"en_{dest}_b{k}"] = 0.0 if on else vdd
+            levels[f"en_{dest}{group}"] = vdd if on else 0.0
+            levels[f"en_{dest}_b{group}"] = 0.0 if on else vdd
     return levels
 
 
@@ -96,15 +98,15 @@ DIRECT_SOLVE_FAILS = {"ss"}
 def write_deck(path, header, netlist, schematics, vdd, extra=None, elements=""):
     """The weights deck; extra maps a configuration's index to more control lines for it."""
     solve = " noopiter" if os.environ.get("SIGNOFF_PROCESS") in DIRECT_SOLVE_FAILS else ""
-    nets = "\n+ ".join(" ".join(f"{n}{k}" for k in range(7)) for n in NETS)
-    first = gate_levels(*CONFIGS[0], vdd)
+    nets = "\n+ ".join(" ".join(f"{n}{group}" for group in GROUPS) for n in NETS)
+    first = gate_levels(CONFIGS[0], vdd)
     sources = "\n".join(f"V{name} {name} 0 {value}" for name, value in first.items())
     runs = []
     for index, config in enumerate(CONFIGS):
-        for name, value in gate_levels(*config, vdd).items():
+        for name, value in gate_levels(config, vdd).items():
             runs.append(f"alter V{name} dc = {value}")
         runs.append("ac lin 1 1k 1k")
-        for out in ("vp", "vn", "vd"):
+        for out in ("vp", "vn"):
             runs.append(f"let w = real(i({out}))")
             runs.append(f'echo "weight {index} {out} $&w"')
         runs += (extra or {}).get(index, [])
@@ -114,14 +116,19 @@ def write_deck(path, header, netlist, schematics, vdd, extra=None, elements=""):
 
 
 def bit_weights(figures):
-    """Seven bit weights, bit 0 first, from the per-configuration output currents."""
-    result = [0.0] * 7
-    for index, (to_p, to_n) in enumerate(CONFIGS):
+    """The nine group weights in GROUPS order, from the per-configuration output currents.
+
+    A group moved from out_n to out_p takes its out_p path's transconductance into out_p and
+    its out_n path's out of out_n. The weight is the mean of the two, half the change of the
+    differential current, which is what the code steps see.
+    """
+    result = np.zeros(len(GROUPS))
+    for index, to_p in enumerate(CONFIGS):
         if to_p is not None:
-            result[to_p] = figures[(0, "vp")] - figures[(index, "vp")]
-        if to_n is not None:
-            result[to_n] = figures[(0, "vn")] - figures[(index, "vn")]
-    return np.array(result)
+            into_p = figures[(0, "vp")] - figures[(index, "vp")]
+            out_of_n = figures[(index, "vn")] - figures[(0, "vn")]
+            result[to_p] = (into_p + out_of_n) / 2
+    return result
 
 
 def parse_weights(text):
@@ -130,7 +137,7 @@ def parse_weights(text):
         parts = line.split()
         if len(parts) == 4 and parts[0] == "weight":
             figures[(int(parts[1]), parts[2])] = float(parts[3])
-    missing = [(i, o) for i in range(len(CONFIGS)) for o in ("vp", "vn", "vd")
+    missing = [(i, o) for i in range(len(CONFIGS)) for o in ("vp", "vn")
                if (i, o) not in figures]
     if missing:
         raise ValueError(f"weights missing from the ngspice log: {missing}")
@@ -155,7 +162,7 @@ def main():
     schematics = ngspice_io.schematic_includes(netlist, AROUND_BANK, ROOT / "cells")
     deck = rundir / "weights.sp"
     write_deck(deck, header, netlist, schematics, vdd)
-    bits = bit_weights(parse_weights(run_deck(deck, rundir)))
+    groups = bit_weights(parse_weights(run_deck(deck, rundir)))
 
     # The common-mode deck runs at the nominal corners. Over the 100 samples it would add a
     # third to the bench's CPU time in CI, so 'make common-mode' runs it there on request.
@@ -170,17 +177,17 @@ def main():
 
     # The sample's own weights and a draw of the drivers' delay mismatch. The corner's
     # systematic terms (edges, unit admittance, loads) are not simulated per sample.
-    delays = np.zeros((7, 2, 2))
+    delays = np.zeros((len(GROUPS), 2, 2))
     if sample:
         delays = driver_mismatch.draw(int(os.environ["SIGNOFF_SEED"]))
-    bank = mixer_model.Bank(weights=bits, delays=delays)
+    bank = mixer_model.Bank(weights=groups, delays=delays)
     model_hrr3 = mixer_model.hrr_db(bank, 128, 3)
 
-    dnl, code = weights.worst_dnl(bits)
-    unit = bits.sum() / 127
+    dnl, step = weights.worst_dnl(groups)
+    unit = groups.sum() / 128
     print(f"unit_gm_us = {unit * 1e6:.4f}")
     print(f"dnl_lsb = {dnl:.5f}")
-    print(f"dnl_code = {code}")
+    print(f"dnl_step = {step}")
     print(f"dnl_pass = {weights.dnl_pass(dnl)}")
     print(f"model_hrr3_db = {model_hrr3:.3f}")
     print(f"model_hrr3_pass = {int(model_hrr3 >= MODEL_HRR3_MIN_DB)}")

@@ -16,10 +16,15 @@ from model import mixer_model  # noqa: E402
 AC_SWEEP = "ac dec 10 1e6 1e10"
 DC_SWEEP = "dc VOFF -0.15 0.15 0.005"
 
-# Configuration 1 of the weights deck steers bit 6 to out_p, configuration 0 nothing
+# Configuration 0 of the weights deck steers every group to out_n, and this one moves bit 6's
+# 64 units to out_p
+BIT6_CONFIG = mismatch.CONFIGS.index(6)
 UNITS_ON = 64
 
 AROUND_BANK = mismatch.AROUND_BANK
+
+# Units on each output at code 0, where the impedance deck holds the bank
+UNITS_AT_CODE_0 = 64
 
 # The output node and the gate node with the bank held at code 0. Current into out_p and out
 # from out_n gives the differential impedance; the pin gives the input transfer.
@@ -81,7 +86,8 @@ def weights_and_admittance(rundir, header, netlist, vdd, transfer=True):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     schematics = ngspice_io.schematic_includes(netlist, AROUND_BANK, ROOT / "cells")
-    extra = {0: admittance_runs(0), 1: admittance_runs(1) + (transfer_runs() if transfer else [])}
+    extra = {0: admittance_runs(0),
+             BIT6_CONFIG: admittance_runs(1) + (transfer_runs() if transfer else [])}
     # The admittance sweeps hold g at AC ground, as the pin's 50 ohm through Cc nearly does.
     # Left on the bias alone, g would follow out_p through the gm devices' overlap.
     mismatch.write_deck(rundir / "weights.sp", header, netlist, schematics, vdd, extra=extra,
@@ -149,9 +155,23 @@ def interpolated(frequency, values):
     return value
 
 
+def bare_impedance(admittance, impedance, units=UNITS_AT_CODE_0):
+    """The output impedance with no unit path on, from one measured with units paths on.
+
+    The impedance deck holds code 0, where every output has 64 units on it, and the model adds
+    the units' admittance itself: 1/Z = 1/Z0 + units y.
+    """
+    frequency, step = admittance
+    frequency_z, measured = impedance
+    if not np.array_equal(np.asarray(frequency), np.asarray(frequency_z)):
+        raise ValueError("the admittance and impedance sweeps differ in frequency")
+    measured = np.asarray(measured, dtype=complex)
+    return frequency_z, measured / (1 - units * np.asarray(step, dtype=complex) * measured)
+
+
 def bank(weights, admittance, impedance, transfer, delays):
     return mixer_model.Bank(weights=np.asarray(weights, dtype=float),
                             delays=np.asarray(delays, dtype=float),
                             unit_admittance=interpolated(*admittance),
-                            node_impedance=interpolated(*impedance),
+                            node_impedance=interpolated(*bare_impedance(admittance, impedance)),
                             input_transfer=interpolated(*transfer))

@@ -10,8 +10,8 @@ vrf rf_src 0 0
 rrf rf_src rf_in 50
 XCPL rf_in g vssa coupling
 XBIAS g vcn vcp vdda vssa bias
-XLOAD out_p out_n xd vref vssa load
-XCMFB out_p out_n xd vref g vdda vssa cmfb
+XLOAD out_p out_n vref vssa load
+XCMFB out_p out_n vref g vdda vssa cmfb
 
 * equal and opposite test currents, so the common-mode loop sees nothing
 iinp vssa out_p dc 0 ac 1

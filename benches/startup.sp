@@ -36,7 +36,7 @@ XMIX rf_in out_p out_n vref clk code0 code1 code2 code3 code4 code5 code6 code7
 + clk_nco vdda vssa vddd vssd mixer
 
 * With no clock the driver flops would power up anywhere. Each slave latch is held at the
-* reset state (code 0, every slice to xd) through 1 kohm, in the live op and the ramp alike,
+* reset state (code +0) through 1 kohm, in the live op and the ramp alike,
 * so both draw the same supply current.
 .param hold_code=0 hold_sign=0 hold_fade=1
 .include $ROOT/benches/hold.inc
@@ -54,20 +54,20 @@ let g_live = v(xmix.g)
 let vcn_live = v(xmix.vcn)
 let vcp_live = v(xmix.vcp)
 let bank_live = i(vdda)
-let cm_live = (v(out_p) + v(out_n) + v(xmix.xd))/3
+let cm_live = (v(out_p) + v(out_n))/2
 echo "live g $&g_live vcn $&vcn_live vcp $&vcp_live supply $&bank_live cm $&cm_live"
 
 * then the ramp from 0 V
 alter @vdda[pwl] = [ 0 0 $&tr $&vfull ]
 alter @vddd[pwl] = [ 0 0 $&tr $&vfull ]
 alter @vref[pwl] = [ 0 0 $&tr $&vhalf ]
-save v(xmix.g) v(xmix.vcn) v(xmix.vcp) v(out_p) v(out_n) v(xmix.xd) i(vdda)
+save v(xmix.g) v(xmix.vcn) v(xmix.vcp) v(out_p) v(out_n) i(vdda)
 tran 10n 70u 0 100n
 let eg = abs(v(xmix.g) - op1.g_live)
 let ecn = abs(v(xmix.vcn) - op1.vcn_live)
 let ecp = abs(v(xmix.vcp) - op1.vcp_live)
 let ebank = abs(i(vdda)/op1.bank_live - 1)
-let ecm = abs((v(out_p) + v(out_n) + v(xmix.xd))/3 - op1.cm_live)
+let ecm = abs((v(out_p) + v(out_n))/2 - op1.cm_live)
 
 * settling time of each quantity: its last crossing of the band, if it ends inside it
 let band = tol

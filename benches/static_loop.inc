@@ -5,5 +5,5 @@ VREF vref 0 {vdd/2}
 RRF rf_src rf_in 50
 XCPL rf_in g vssa coupling
 XBIAS g vcn vcp vdda vssa bias
-XLOAD out_p out_n xd vref vssa load
-XCMFB out_p out_n xd vref g vdda vssa cmfb
+XLOAD out_p out_n vref vssa load
+XCMFB out_p out_n vref g vdda vssa cmfb

@@ -1,12 +1,11 @@
-* Output common-mode loop: mean of out_p, out_n and xd against vref, trimming g
-.subckt cmfb out_p out_n xd vref g vdda vssa
+* Output common-mode loop: mean of out_p and out_n against vref, trimming g
+.subckt cmfb out_p out_n vref g vdda vssa
 
-* mean of the three nodes, 100 kohm each
-* The three currents always add up to 127 (Ip - In) whatever the code, so their mean carries
-* the bank's nmos-pmos imbalance and none of the LO.
+* mean of the two outputs, 100 kohm each
+* Every unit sends its currents to out_p or out_n, so the two add up to 128 (Ip - In)
+* whatever the code, and their mean carries the bank's nmos-pmos imbalance and none of the LO.
 XRSP out_p cms vssa rhigh w=0.5u l=37u
 XRSN out_n cms vssa rhigh w=0.5u l=37u
-XRSD xd cms vssa rhigh w=0.5u l=37u
 
 * pseudo-differential pair, no tail so it runs with vdd/2 inputs at 1.08 V and -20 C
 * 3 um2 each for about 2 mV of offset at one sigma

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before design work. The first review found the fifteen cases
 R1 to R15, the second the cases S1 to S3. The built design was then reviewed (cases T1 to T6),
 and the revision that mended those faults was reviewed before it was built (cases U1 to U10).
-Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+The nco's pipelining was reviewed before it was written (V1 to V7). The design as signed off was
+reviewed once more (W1 to W7), and the steering change that answers W1 was reviewed before it
+was built (X1 to X5). Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures name the run that made them; those of the first two reviews are
 schematic figures.
 
@@ -12,8 +14,13 @@ The second review changed the architecture. The commutator behind a shared node 
 by direct steering in every slice: each branch (nmos and pmos) sends its current through one of
 three switches and the cascode behind it to out_p, out_n or the dump node xd. The sign is combined
 with the magnitude in each bit's driver, behind that bit's own sign flop, so every one of a bit's
-six switch-gate nets leaves its flop on the same clock edge. The rows below are written for that
-design.
+six switch-gate nets leaves its flop on the same clock edge. The rows of the first three reviews
+are written for that design.
+
+The fourth review changed the steering again. The dump node is gone: every unit sends both branch
+currents to out_p or to out_n in offset binary, and a 128th unit split into two half slices
+reaches the odd codes, so the sum of the two outputs' on-counts is 128 at every code. The last
+two sections are written for that design.
 
 First review
 ------------

@@ -387,3 +387,52 @@ converged HRR3, on the low side, and trap at the default is not; the bench keeps
 same way, a 20 ps step cap in the edges bench in place of 10 ps (typical, same CI run's deck)
 saved a fifth of its time but moved every steering delay by 2.7 ps and the skew by 0.4 ps, so
 the 10 ps cap stays.
+
+Steering edges skewed by the flop's pad
+---------------------------------------
+With offset-binary steering the zero crossings move bit 6 against bits 4 and 1, so the
+drivers were rebuilt for the 4 ps skew row (three stages at fanout 3 behind each flop output
+in place of two). In the first cut a lone pad inverter topped every flop output up to the
+same gate width. With nothing on its output it switched fast and coupled more charge back into
+the flop output than a loaded first stage does, so the small groups' first stage, which carries
+most of the pad, ran 17 ps behind bit 6's at typical and 31 ps at slow (edges bench, schematic
+bank with each net's wiring as one grounded capacitor). The pad is now a copy of the first two
+chain stages scaled to the missing width, so every flop output sees the same load and the same
+Miller charge. On that bench the skew came to 0.66, 1.68 and 1.10 ps at typical, slow and fast.
+
+Steering edges skewed by the switch-gate tracks
+-----------------------------------------------
+On the extracted bank the same drivers read 15.5, 24.6 and 10.8 ps of skew at typical, slow
+and fast (edges bench). The extraction showed why: each switch-gate track on metal4 coupled 4
+to 13 fF into its neighbours, other groups' nets that switch at the same clock edge in either
+direction, and the largest group of each row took the two middle slots of its zone, so bit 6's
+en_p6 and en_n6, which always move in opposite directions, coupled 49 fF (18 fF for bit 5);
+a drawn pmos zone also sat next to the next row's nmos zone, and neighbouring spines coupled up
+to 7 fF. The drivers had been sized for that wiring as if grounded. The fix, in three steps:
+
+- vssa shields between the tracks, at both ends of each zone and between the spines (shield
+  tracks on metal4 landed on the vssa spines, shield spines on metal3 landed on the vssa rails,
+  which now run on under the spines). No coupling between two switch-gate nets is now over
+  2.8 fF (each group's own pair) and between groups 1 fF; each net's wiring rose, bit 6's to
+  about 210 fF and bit 0's to about 28 fF. With the drivers refitted to each net's wiring the
+  skew read 4.23, 7.46 and 2.75 ps, and vddd drooped 10.6 mV at fast against the 10 mV row.
+- The largest groups still switched 2 to 4 ps early at typical and 3 to 7 ps at slow, because
+  the per-unit gate loads had been fitted with grounded wiring on the schematic bank. With them
+  at 0.9 of that fit the typical skew read 2.96 ps and the trend against group size halved, so
+  each was set to the middle of what typical and slow ask for (0.63 to 0.73 of the first fit).
+- The drivers' local decoupling rose from 19 to 24 units per slice, and the damped branch from
+  665 to 830 pF with 1.9 ohm in place of 2.2.
+
+The skew then read 1.44, 1.44 and 1.34 ps at typical, slow and fast, with overlap of 35.0,
+43.7 and 31.5 ps and droop of 7.3, 6.0 and 9.2 mV (edges bench, extracted bank, runs of this
+revision's working tree before its commit).
+
+Unit weight errors count twice in offset binary
+-----------------------------------------------
+In offset binary every unit sits on out_p or on out_n at every code, and a code step moves a
+unit from one output to the other, so a unit's weight error enters a step of the differential
+weight twice, where sign-magnitude steering with a dump moved it once. The bank's wiring slip
+(bit 5's group wired to bit 4's nets) now reads 4.00 LSB of DNL at typical against 2.0 before
+(bank configuration, dnl_nominal, run on a copy with the fault patch). The mismatch bench at
+slow still passes its yield row (100 samples, worst DNL 0.51 LSB against 0.5, yield 0.99), but
+with less room than before.

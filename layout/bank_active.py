@@ -8,10 +8,10 @@ the extraction splits) are kept as one instance with m set to their count.
 
 A coupling capacitor under 10 aF between two nets is split into halves to vssa at its two
 nets, as an extraction deck's coupling threshold does, so every net keeps its total
-capacitance. In the bank these are 2647 of 12846 capacitors, 6.8 fF of its 4813 fF of
-coupling, and they cost the conversion transient a fifth of its CPU time for a change of
-0.011 dB in its HRR3 at typical (doc/failures.rst, CI over its 45 minutes). Every other
-capacitor and line passes through unchanged.
+capacitance. In the bank these are 2231 of 9039 capacitors, 3.8 fF of its 2963 fF of
+coupling. In the earlier bank with a dump path they cost the conversion transient a fifth of
+its CPU time for a change of 0.011 dB in its HRR3 at typical (doc/failures.rst, CI over its
+45 minutes). Every other capacitor and line passes through unchanged.
 """
 import sys
 from collections import Counter, defaultdict

@@ -69,3 +69,32 @@ def worst_lo_ripple_mv(runs, window=WINDOW):
     if not runs:
         raise ValueError("no runs to read the LO ripple from")
     return max(lo_ripple_mv(time, output, window) for time, output in runs)
+
+
+def component_mv(time, values, frequency, window=WINDOW):
+    """Amplitude of one tone of a waveform over the window, in mV."""
+    return 1e3 * abs(tone_phasor(time, values, frequency, *window))
+
+
+def admittance_mixing_mv(time, out_p, out_n, harmonic, window=WINDOW):
+    """The outputs' common mode at the RF less twice the LO and their differential voltage at
+    the RF less the LO, for the tone at harmonic times the LO plus the IF, in mV.
+
+    These are the two voltages that a code-dependent output admittance mixes back to the IF.
+    """
+    out_p = np.asarray(out_p, dtype=float)
+    out_n = np.asarray(out_n, dtype=float)
+    rf = harmonic * LO_FREQUENCY + IF_FREQUENCY
+    common = component_mv(time, (out_p + out_n) / 2, rf - 2 * LO_FREQUENCY, window)
+    differential = component_mv(time, out_p - out_n, rf - LO_FREQUENCY, window)
+    return common, differential
+
+
+def peak_swing_mv(time, outputs, reference, window=WINDOW):
+    """Largest excursion of any output from the reference voltage over the window, in mV."""
+    time = np.asarray(time, dtype=float)
+    worst = 0.0
+    for values in outputs:
+        _, samples = clip_window(time, values, *window)
+        worst = max(worst, float(np.max(np.abs(samples - reference))))
+    return 1e3 * worst

@@ -11,23 +11,23 @@ from model import mixer_model
 
 from . import conversion, ngspice_io
 
-BITS = 7
-DESTINATIONS = ("p", "n", "d")
-BRANCHES = ("n", "p")
+# steering groups, as net suffixes: bits 0 to 6, then halves A and B of the split unit
+GROUPS = ("0", "1", "2", "3", "4", "5", "6", "ha", "hb")
 OUTPUTS = ("p", "n")
+BRANCHES = ("n", "p")
 EVENTS = ("on", "off")
 
 # The bench reaches the switch-gate nets inside the mixer instance
 NETS_IN = "xmix."
 
 
-def net_name(destination, bit, branch):
-    """Switch-gate net of a bit: en_p3 drives nmos switches, en_p_b3 pmos ones."""
+def net_name(output, group, branch):
+    """Switch-gate net of a group: en_p3 drives nmos switches, en_p_b3 pmos ones."""
     suffix = "_b" if branch == "p" else ""
-    return f"en_{destination}{suffix}{bit}"
+    return f"en_{output}{suffix}{group}"
 
 
-NET_NAMES = [net_name(d, k, b) for k in range(BITS) for d in DESTINATIONS for b in BRANCHES]
+NET_NAMES = [net_name(x, g, b) for g in GROUPS for b in BRANCHES for x in OUTPUTS]
 
 
 def crossings(time, values, level):
@@ -65,19 +65,19 @@ def clock_edges(time, clock, vdd):
     return edges
 
 
-def destination_at(nets, time, moment, bit, vdd):
-    """Destination that bit's nmos and pmos switch-gate nets select at moment."""
+def destination_at(nets, time, moment, group, vdd):
+    """Output that a group's nmos and pmos switch-gate nets select at moment."""
     chosen = {}
     for branch in BRANCHES:
         on = []
-        for destination in DESTINATIONS:
-            high = np.interp(moment, time, nets[net_name(destination, bit, branch)]) > vdd / 2
+        for output in OUTPUTS:
+            high = np.interp(moment, time, nets[net_name(output, group, branch)]) > vdd / 2
             if high == (branch == "n"):
-                on.append(destination)
+                on.append(output)
         chosen[branch] = on
     if len(chosen["n"]) != 1 or chosen["n"] != chosen["p"]:
         raise ValueError(
-            f"bit {bit} at {moment * 1e9:.3f} ns: nmos nets select {chosen['n']}, "
+            f"group {group} at {moment * 1e9:.3f} ns: nmos nets select {chosen['n']}, "
             f"pmos nets select {chosen['p']}")
     return chosen["n"][0]
 
@@ -97,6 +97,12 @@ def _crossing(time, values, level, start, stop, rising, last):
     return wanted[-1] if last else wanted[0]
 
 
+def _check_levels(level_n, level_p, vdd):
+    for name, level in (("level_n", level_n), ("level_p", level_p)):
+        if not 0 < level < vdd:
+            raise ValueError(f"{name} of {level:.4g} V lies outside 0 to {vdd:.4g} V")
+
+
 def overlap_levels(level_n, level_p, vdd, reach=0.9):
     """Switch levels at which overlap is timed, kept inside reach of the swing.
 
@@ -104,34 +110,30 @@ def overlap_levels(level_n, level_p, vdd, reach=0.9):
     of vdd, and the switch already conducts in weak inversion below it, so a net that settles
     at vdd would never be seen to pass. Such a level is taken at reach of the swing instead.
     """
-    for name, level in (("level_n", level_n), ("level_p", level_p)):
-        if not 0 < level < vdd:
-            raise ValueError(f"{name} of {level:.4g} V lies outside 0 to {vdd:.4g} V")
+    _check_levels(level_n, level_p, vdd)
     return min(level_n, reach * vdd), max(level_p, (1 - reach) * vdd)
 
 
-def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
-                 sources=None):
-    """Skew, overlap, delays and droop of one edges run.
-
-    nets maps every switch-gate net name (en_p0 ... en_d_b6) to its waveform. Delays and
-    skew use the vdd/2 crossings. The overlap of a transition is the time from the on-going
-    net passing the switch level to the off-going one passing it, level_n for the nmos nets
-    and level_p for the pmos nets. codes, if given, is the destination of every bit after
-    each clock edge ('p', 'n' or 'd'), and sources maps a bit to its slice's (cn, cp).
-    """
-    for name, level in (("level_n", level_n), ("level_p", level_p)):
-        if not 0 < level < vdd:
-            raise ValueError(f"{name} of {level:.4g} V lies outside 0 to {vdd:.4g} V")
-    names = NET_NAMES
-    missing = [name for name in names if name not in nets]
+def _nets_with(nets, **others):
+    missing = [name for name in NET_NAMES if name not in nets]
     if missing:
         raise ValueError(f"no waveform for {', '.join(missing)}")
-    waveforms = {name: nets[name] for name in names}
-    waveforms.update(clock=clock, vddd=vddd)
-    for bit, (cn, cp) in (sources or {}).items():
-        waveforms.update({f"cn{bit}": cn, f"cp{bit}": cp})
-    time, waveforms = _check_waveforms(time, waveforms)
+    waveforms = {name: nets[name] for name in NET_NAMES}
+    waveforms.update(others)
+    return waveforms
+
+
+def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None):
+    """Skew, overlap, delays and droop of one edges run.
+
+    nets maps every switch-gate net name (en_p0 ... en_n_bhb) to its waveform. Delays and
+    skew use the vdd/2 crossings. The overlap of a transition is the time from the on-going
+    net passing the switch level to the off-going one passing it, level_n for the nmos nets
+    and level_p for the pmos nets. codes, if given, is the output of every group after each
+    clock edge ('p' or 'n'), in the order of GROUPS.
+    """
+    _check_levels(level_n, level_p, vdd)
+    time, waveforms = _check_waveforms(time, _nets_with(nets, clock=clock, vddd=vddd))
 
     edges = clock_edges(time, waveforms["clock"], vdd)
     period = float(np.median(np.diff(edges)))
@@ -140,53 +142,42 @@ def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
         if time[-1] - edges[-1] < period / 2:
             raise ValueError("the run ends less than half a period after its last clock edge")
         stops[-1] = time[-1]
-    if codes is not None and len(codes) != len(edges):
+    if codes is None:
+        codes = [[destination_at(waveforms, time, stop, group, vdd) for group in GROUPS]
+                 for stop in stops]
+    elif len(codes) != len(edges):
         raise ValueError(f"{len(codes)} codes for {len(edges)} clock edges")
 
-    groups, delays, steering, leads, dips = {}, {}, {}, [], [0.0]
+    moments, delays, steering, leads = {}, {}, {}, []
     bump = 0.0
-    for index, (start, stop) in enumerate(zip(edges, stops)):
-        for bit in range(BITS):
-            before = destination_at(waveforms, time, start, bit, vdd)
-            after = destination_at(waveforms, time, stop, bit, vdd)
-            if codes is not None and after != codes[index][bit]:
-                raise ValueError(f"bit {bit} goes to {after} at clock edge {index + 1}, "
-                                 f"the code asks for {codes[index][bit]}")
-            for destination in DESTINATIONS:
-                if before == after or destination not in (before, after):
-                    for branch in BRANCHES:
-                        _, held = _window(time, waveforms[net_name(destination, bit, branch)],
-                                          start, stop)
-                        rail = vdd if held[0] > vdd / 2 else 0.0
-                        bump = max(bump, float(np.max(np.abs(held - rail))))
-            if before == after:
-                continue
+    for position, group in enumerate(GROUPS):
+        states = [destination_at(waveforms, time, edges[0], group, vdd)]
+        states += [row[position] for row in codes]
+        moves = [k for k in range(len(edges)) if states[k + 1] != states[k]]
 
-            for branch, level in (("n", level_n), ("p", level_p)):
-                rising_on = branch == "n"
-                on = waveforms[net_name(after, bit, branch)]
-                off = waveforms[net_name(before, bit, branch)]
-                on_mid = _crossing(time, on, vdd / 2, start, stop, rising_on, True)
-                off_mid = _crossing(time, off, vdd / 2, start, stop, not rising_on, True)
-                on_level = _crossing(time, on, level, start, stop, rising_on, False)
-                off_level = _crossing(time, off, level, start, stop, not rising_on, True)
-                leads.append(off_level - on_level)
-                _record_handover(steering, bit, before, after, (on_mid + off_mid) / 2 - start)
-                for moment, rising in ((on_mid, rising_on), (off_mid, not rising_on)):
-                    direction = "rise" if rising else "fall"
-                    groups.setdefault((index, branch, direction), []).append(moment)
-                    delays.setdefault((bit, branch, direction), []).append(moment - start)
-
-            if sources and bit in sources:
-                _, cn = _window(time, waveforms[f"cn{bit}"], start, stop)
-                _, cp = _window(time, waveforms[f"cp{bit}"], start, stop)
-                dips += [cn[0] - cn.min(), cp.max() - cp[0]]
+        # A transition is read up to the group's next move, so one that takes longer than a
+        # clock period is still timed. Between moves the output is checked at every clock
+        # edge once the last transition has passed mid-swing.
+        settled = -np.inf
+        for k, (start, stop) in enumerate(zip(edges, stops)):
+            if k in moves:
+                following = [j for j in moves if j > k]
+                end = edges[following[0]] if following else stops[-1]
+                settled = _transition(waveforms, time, group, states[k], states[k + 1], start,
+                                      end, k, vdd, level_n, level_p, moments, delays,
+                                      steering, leads)
+            elif start > settled:
+                _expect(waveforms, time, group, states[k + 1], stop, k, vdd)
+                bump = max(bump, _hold_bump(waveforms, time, group, states[k + 1], start, stop,
+                                            vdd))
 
     if not leads:
         raise ValueError("no steering transition in the run")
+
+    # skew: spread of like edges at one clock edge, over every group that moves there
     figures = {}
     for direction in ("rise", "fall"):
-        spreads = [max(times) - min(times) for (_, _, kind), times in groups.items()
+        spreads = [max(times) - min(times) for (_, _, kind), times in moments.items()
                    if kind == direction and len(times) > 1]
         figures[f"skew_{direction}_ps"] = 1e12 * max(spreads, default=0.0)
     figures["skew_ps"] = max(figures["skew_rise_ps"], figures["skew_fall_ps"])
@@ -194,15 +185,15 @@ def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
     figures["overlap_max_ps"] = 1e12 * max(leads)
 
     spread = 0.0
-    for bit in range(BITS):
+    for group in GROUPS:
         for branch in BRANCHES:
             for direction in ("rise", "fall"):
-                found = delays.get((bit, branch, direction))
+                found = delays.get((group, branch, direction))
                 if not found:
-                    raise ValueError(f"bit {bit} has no {direction} edge on its "
+                    raise ValueError(f"group {group} has no {direction} edge on its "
                                      f"{'pmos' if branch == 'p' else 'nmos'} nets")
                 suffix = "_b" if branch == "p" else ""
-                figures[f"delay_{direction}{suffix}_ps_{bit}"] = 1e12 * float(np.mean(found))
+                figures[f"delay_{direction}{suffix}_ps_{group}"] = 1e12 * float(np.mean(found))
                 spread = max(spread, max(found) - min(found))
     figures["delay_spread_ps"] = 1e12 * spread
 
@@ -212,73 +203,105 @@ def edge_figures(time, clock, nets, vddd, vdd, level_n, level_p, codes=None,
     figures["droop_mv"] = 1e3 * (vdd - float(supply.min()))
     figures["overshoot_mv"] = 1e3 * (float(supply.max()) - vdd)
     figures["hold_bump_mv"] = 1e3 * bump
-    if sources:
-        figures["source_dip_mv"] = 1e3 * float(max(dips))
     return figures
 
 
-def _record_handover(steering, bit, before, after, handover):
+def _expect(waveforms, time, group, asked, moment, index, vdd):
+    found = destination_at(waveforms, time, moment, group, vdd)
+    if found != asked:
+        raise ValueError(f"group {group} goes to {found} at clock edge {index + 1}, "
+                         f"the code asks for {asked}")
+
+
+def _hold_bump(waveforms, time, group, output, start, stop, vdd):
+    """Largest departure of a holding group's nets from their rails between two clock edges."""
+    bump = 0.0
+    for net_output in OUTPUTS:
+        for branch in BRANCHES:
+            _, held = _window(time, waveforms[net_name(net_output, group, branch)], start, stop)
+            high = (net_output == output) == (branch == "n")
+            bump = max(bump, float(np.max(np.abs(held - (vdd if high else 0.0)))))
+    return bump
+
+
+def _transition(waveforms, time, group, before, after, start, end, index, vdd, level_n,
+                level_p, moments, delays, steering, leads):
+    """Times one group's move at one clock edge and returns its last mid-swing crossing."""
+    _expect(waveforms, time, group, before, start, index - 1, vdd)
+    _expect(waveforms, time, group, after, end, index, vdd)
+    last = start
+    for branch, level in (("n", level_n), ("p", level_p)):
+        rising_on = branch == "n"
+        on = waveforms[net_name(after, group, branch)]
+        off = waveforms[net_name(before, group, branch)]
+        on_mid = _crossing(time, on, vdd / 2, start, end, rising_on, True)
+        off_mid = _crossing(time, off, vdd / 2, start, end, not rising_on, True)
+        on_level = _crossing(time, on, level, start, end, rising_on, False)
+        off_level = _crossing(time, off, level, start, end, not rising_on, True)
+        leads.append(off_level - on_level)
+        _record_handover(steering, group, before, after, (on_mid + off_mid) / 2 - start)
+        for moment, rising in ((on_mid, rising_on), (off_mid, not rising_on)):
+            direction = "rise" if rising else "fall"
+            moments.setdefault((index, branch, direction), []).append(moment)
+            delays.setdefault((group, branch, direction), []).append(moment - start)
+        last = max(last, on_mid, off_mid)
+    return last
+
+
+def _record_handover(steering, group, before, after, handover):
     # The current moves when the two gates pass each other, near the mean of their mid-swing
     # crossings.
-    if after != "d":
-        steering.setdefault((bit, after, "on"), []).append(handover)
-    if before != "d":
-        steering.setdefault((bit, before, "off"), []).append(handover)
+    steering.setdefault((group, after, "on"), []).append(handover)
+    steering.setdefault((group, before, "off"), []).append(handover)
 
 
 def _steering_figures(steering):
     """Steering edges of the error model, both branches and every transition averaged."""
     figures = {}
-    for bit in range(BITS):
-        for destination in OUTPUTS:
+    for group in GROUPS:
+        for output in OUTPUTS:
             for event in EVENTS:
-                found = steering.get((bit, destination, event))
+                found = steering.get((group, output, event))
                 if not found:
-                    raise ValueError(f"bit {bit} never turns {event} towards out_{destination}")
-                figures[f"steer_{destination}_{event}_ps_{bit}"] = 1e12 * float(np.mean(found))
+                    raise ValueError(f"group {group} never turns {event} towards out_{output}")
+                figures[f"steer_{output}_{event}_ps_{group}"] = 1e12 * float(np.mean(found))
     return figures
 
 
 def run_steering(time, clock, nets, vdd, window):
-    """Steering delays [bit, output, event] from the switch-gate nets of any run.
+    """Steering delays [group, output, event] from the switch-gate nets of any run.
 
     Every clock edge inside window whose next edge is also inside counts, so the code stream
-    need not be known. nets maps every net name (en_p0 ... en_d_b6) to its waveform.
+    need not be known. nets maps every net name (en_p0 ... en_n_bhb) to its waveform.
     """
-    names = NET_NAMES
-    missing = [name for name in names if name not in nets]
-    if missing:
-        raise ValueError(f"no waveform for {', '.join(missing)}")
-    waveforms = {name: nets[name] for name in names}
-    waveforms["clock"] = clock
-    time, waveforms = _check_waveforms(time, waveforms)
+    time, waveforms = _check_waveforms(time, _nets_with(nets, clock=clock))
     edges = clock_edges(time, waveforms["clock"], vdd)
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
 
     steering = {}
     for start, stop in zip(edges[:-1], edges[1:]):
-        for bit in range(BITS):
-            before = destination_at(waveforms, time, start, bit, vdd)
-            after = destination_at(waveforms, time, stop, bit, vdd)
+        for group in GROUPS:
+            before = destination_at(waveforms, time, start, group, vdd)
+            after = destination_at(waveforms, time, stop, group, vdd)
             if before == after:
                 continue
             for branch in BRANCHES:
                 rising_on = branch == "n"
-                on_mid = _crossing(time, waveforms[net_name(after, bit, branch)], vdd / 2,
+                on_mid = _crossing(time, waveforms[net_name(after, group, branch)], vdd / 2,
                                    start, stop, rising_on, True)
-                off_mid = _crossing(time, waveforms[net_name(before, bit, branch)], vdd / 2,
+                off_mid = _crossing(time, waveforms[net_name(before, group, branch)], vdd / 2,
                                     start, stop, not rising_on, True)
-                _record_handover(steering, bit, before, after, (on_mid + off_mid) / 2 - start)
+                _record_handover(steering, group, before, after, (on_mid + off_mid) / 2 - start)
     return steering_delays(_steering_figures(steering))
 
 
 def steering_delays(figures):
-    """The model's steering delays in seconds, indexed [bit, output (p, n), event (on, off)]."""
-    delays = np.empty((BITS, len(OUTPUTS), len(EVENTS)))
-    for bit in range(BITS):
-        for i, destination in enumerate(OUTPUTS):
-            for j, event in enumerate(EVENTS):
-                delays[bit, i, j] = 1e-12 * figures[f"steer_{destination}_{event}_ps_{bit}"]
+    """The model's steering delays in seconds, indexed [group, output (p, n), event (on, off)]."""
+    delays = np.empty((len(GROUPS), len(OUTPUTS), len(EVENTS)))
+    for i, group in enumerate(GROUPS):
+        for j, output in enumerate(OUTPUTS):
+            for k, event in enumerate(EVENTS):
+                delays[i, j, k] = 1e-12 * figures[f"steer_{output}_{event}_ps_{group}"]
     return delays
 
 
@@ -287,7 +310,9 @@ def _bench_codes(root):
                                                   root / "benches" / "edges_codes.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return [[module.destination(code, bit) for bit in range(BITS)] for code in module.CODES]
+    if tuple(module.GROUPS) != GROUPS:
+        raise ValueError(f"edges_codes.py names groups {module.GROUPS}, not {GROUPS}")
+    return [[module.destination(code, group) for group in GROUPS] for code in module.CODES]
 
 
 def run_figures(rundir, vdd, root):
@@ -296,24 +321,20 @@ def run_figures(rundir, vdd, root):
     levels = ngspice_io.read_figures(rundir / "run.log", ["switch_level_n", "switch_level_p"])
     level_n, level_p = overlap_levels(levels["switch_level_n"], levels["switch_level_p"], vdd)
 
-    nets = NET_NAMES
     data = ngspice_io.read_wrdata(rundir / "edges.txt")
-    wanted = ["v(clk)", "v(vddd)"] + [f"v({NETS_IN}{name})" for name in nets]
+    wanted = ["v(clk)", "v(vddd)", "i(vddd)"] + [f"v({NETS_IN}{name})" for name in NET_NAMES]
     missing = [name for name in wanted if name not in data]
     if missing:
         raise ValueError(f"edges.txt has no {', '.join(missing)}")
-    sources = {bit: (data[f"src_n{bit}"], data[f"src_p{bit}"]) for bit in range(BITS)
-               if f"src_n{bit}" in data and f"src_p{bit}" in data}
 
     figures = edge_figures(data["time"], data["v(clk)"],
-                           {name: data[f"v({NETS_IN}{name})"] for name in nets}, data["v(vddd)"],
-                           vdd, level_n, level_p,
-                           codes=_bench_codes(root), sources=sources)
+                           {name: data[f"v({NETS_IN}{name})"] for name in NET_NAMES},
+                           data["v(vddd)"], vdd, level_n, level_p, codes=_bench_codes(root))
+
     # mean driver power over the FCW 128 period, clock edges 3 to 11
-    if "i(vddd)" in data:
-        edges = clock_edges(data["time"], data["v(clk)"], vdd)
-        figures["power_mw"] = conversion.supply_power_mw(data["time"], vdd, data["i(vddd)"],
-                                                         window=(edges[2], edges[10]))
+    edges = clock_edges(data["time"], data["v(clk)"], vdd)
+    figures["power_mw"] = conversion.supply_power_mw(data["time"], vdd, data["i(vddd)"],
+                                                     window=(edges[2], edges[10]))
     return figures
 
 

@@ -10,12 +10,18 @@ from model import sine_table
 
 CLOCK_PERIOD = 1e-9
 PHASE_STEPS = 1 << sine_table.PHASE_BITS
-BITS = 7
-UNITS = 2 ** np.arange(BITS)
 SOURCE_RESISTANCE = 50.0
 
-# destinations of a bit, in the order of the delay table's second index
-OUT_P, OUT_N, DUMP = 0, 1, 2
+# groups of the bank: bits 0 to 6, then the two halves of the split unit
+GROUP_NAMES = ("0", "1", "2", "3", "4", "5", "6", "ha", "hb")
+GROUPS = len(GROUP_NAMES)
+UNITS = np.array([1, 2, 4, 8, 16, 32, 64, 0.5, 0.5])
+TOTAL_UNITS = 128
+MAGNITUDE_BITS = 7
+HALF_A, HALF_B = 7, 8
+
+# outputs, in the order of the delay table's second index
+OUT_P, OUT_N = 0, 1
 ON, OFF = 0, 1
 
 # The harmonic solution keeps the bins within SPAN of the tone. Only the y feedback needs
@@ -42,17 +48,18 @@ def flat_transfer(frequency):
 class Bank:
     """Measured parameters of the bank, its drivers and its loads.
 
-    weights are the bits' transconductances in A/V, bit 0 first. delays[k, x, e] is the time
-    from the clock edge to the moment bit k's current starts (e = 0) or stops (e = 1) flowing
-    into out_p (x = 0) or out_n (x = 1). The callables take an array of frequencies in Hz,
-    never negative, and return complex values: unit_admittance is the change of an output's
-    admittance per unit whose path to it is on, node_impedance the output's impedance with no
-    unit path on, input_transfer the voltage on g per volt on the pin. The steering sign lags
-    the magnitude by sign_delay seconds.
+    weights are the groups' transconductances in A/V, in the order of GROUP_NAMES (bits 0 to
+    6, half A, half B). delays[k, x, e] is the time from the clock edge to the moment group
+    k's current starts (e = 0) or stops (e = 1) flowing into out_p (x = 0) or out_n (x = 1).
+    The callables take an array of frequencies in Hz, never negative, and return complex
+    values: unit_admittance is the change of an output's admittance per unit whose path to it
+    is on, node_impedance the output's impedance with no unit path on, input_transfer the
+    voltage on g per volt on the pin. The steering sign lags the magnitude by sign_delay
+    seconds.
     """
 
     weights: np.ndarray
-    delays: np.ndarray = field(default_factory=lambda: np.zeros((BITS, 2, 2)))
+    delays: np.ndarray = field(default_factory=lambda: np.zeros((GROUPS, 2, 2)))
     unit_admittance: Callable = no_admittance
     node_impedance: Callable = kilohm_load
     input_transfer: Callable = flat_transfer
@@ -60,14 +67,15 @@ class Bank:
 
     def __post_init__(self):
         self.weights = np.array(self.weights, dtype=float)
-        if self.weights.shape != (BITS,):
-            raise ValueError(f"weights must hold {BITS} values, not shape {self.weights.shape}")
+        if self.weights.shape != (GROUPS,):
+            raise ValueError(f"weights must hold {GROUPS} values, not shape "
+                             f"{self.weights.shape}")
         if not np.all(np.isfinite(self.weights)):
             raise ValueError("weights must be finite")
 
         self.delays = np.array(self.delays, dtype=float)
-        if self.delays.shape != (BITS, 2, 2):
-            raise ValueError(f"delays must have shape ({BITS}, 2, 2), not {self.delays.shape}")
+        if self.delays.shape != (GROUPS, 2, 2):
+            raise ValueError(f"delays must have shape ({GROUPS}, 2, 2), not {self.delays.shape}")
         if not np.all(np.isfinite(self.delays)):
             raise ValueError("delays must be finite")
 
@@ -81,7 +89,10 @@ class Bank:
 
 
 def ideal_bank(unit_gm=100e-6):
-    """Binary weights, no skew, no unit admittance, a flat 1 kohm load and a flat input."""
+    """Binary weights, no skew, no unit admittance, a flat 1 kohm load and a flat input.
+
+    Each half of the split unit gets half of unit_gm.
+    """
     if not (math.isfinite(unit_gm) and unit_gm > 0):
         raise ValueError("unit_gm must be positive and finite")
     return Bank(weights=unit_gm * UNITS)
@@ -114,14 +125,37 @@ def codes(fcw):
 
 
 def destinations(magnitude, sign):
-    """Destination of every bit for the given magnitudes and signs, shape (len, BITS)."""
-    bit_set = (magnitude[:, None] >> np.arange(BITS)) & 1
-    side = np.where(sign[:, None] == 1, OUT_N, OUT_P)
-    return np.where(bit_set == 1, side, DUMP)
+    """Output of every group (OUT_P or OUT_N) for the given magnitudes and signs.
+
+    Bit k < 6 goes to out_p when magnitude bit k + 1 differs from the sign, bit 6 when the
+    sign is positive, half A when magnitude bit 0 or the sign is set, and half B when the sign
+    is set and magnitude bit 0 is not. Out_p then holds 64 + c / 2 units and out_n 64 - c / 2
+    for the signed code c. Returns shape (len, GROUPS).
+    """
+    magnitude = np.asarray(magnitude)
+    sign = np.asarray(sign)
+    if magnitude.ndim != 1 or magnitude.shape != sign.shape:
+        raise ValueError(f"magnitude and sign must be 1-D of one length, not {magnitude.shape} "
+                         f"and {sign.shape}")
+    if not (np.issubdtype(magnitude.dtype, np.integer) and np.issubdtype(sign.dtype, np.integer)):
+        raise TypeError("magnitude and sign must be integers")
+    if np.any((magnitude < 0) | (magnitude >= 1 << MAGNITUDE_BITS)):
+        raise ValueError("magnitude must lie in 0 to 127")
+    if np.any((sign != 0) & (sign != 1)):
+        raise ValueError("sign must be 0 or 1")
+
+    bits = (magnitude[:, None] >> np.arange(MAGNITUDE_BITS)) & 1
+    negative = sign == 1
+    to_p = np.empty((magnitude.size, GROUPS), dtype=bool)
+    to_p[:, :6] = (bits[:, 1:] == 1) != negative[:, None]
+    to_p[:, 6] = ~negative
+    to_p[:, HALF_A] = (bits[:, 0] == 1) | negative
+    to_p[:, HALF_B] = (bits[:, 0] == 0) & negative
+    return np.where(to_p, OUT_P, OUT_N)
 
 
 def steering(fcw):
-    """Per-clock destination of each bit over one period (OUT_P, OUT_N or DUMP), shape (P, 7)."""
+    """Per-clock output of each group over one period (OUT_P or OUT_N), shape (P, GROUPS)."""
     return destinations(*codes(fcw))
 
 
@@ -130,9 +164,11 @@ def steering(fcw):
 class SteeringSpectrum:
     """Exact Fourier coefficients of a_x(t) and c_x(t), the steered weights and unit counts.
 
-    Every edge of bit k into or out of x falls at m T_clock + offset + delay, where the offset
-    is 0 for a magnitude edge and the fraction of sign_delay within a clock for a sign edge.
-    So each group of edges with one time offset is a DFT over m, read at n mod P.
+    Every group is on one of the two outputs at every code, so c_p + c_n is 128 except where
+    a group's edges into and out of the two outputs differ in delay. Every edge of group k
+    into or out of x falls at m T_clock + offset + delay, where the offset is 0 for a
+    magnitude edge and the fraction of sign_delay within a clock for a sign edge. So the
+    edges that share one time offset make a DFT over m, read at n mod P.
     """
 
     def __init__(self, bank, fcw):
@@ -153,13 +189,13 @@ class SteeringSpectrum:
             lengths = [fraction, CLOCK_PERIOD - fraction]
             signs = [np.roll(sign, whole + 1), np.roll(sign, whole)]
 
-        # destinations in time order
+        # outputs in time order
         segments = len(offsets)
         where = np.stack([destinations(magnitude, s) for s in signs], axis=1)
-        flat = where.reshape(self.period * segments, BITS)
+        flat = where.reshape(self.period * segments, GROUPS)
         before = np.roll(flat, 1, axis=0).reshape(where.shape)
 
-        # weighted DFT tables of weights and units, per destination and edge time offset
+        # weighted DFT tables of weights and units, per output and edge time offset
         self.tables = ([{}, {}], [{}, {}])
         self.mean = np.zeros((2, 2))
         for x in (OUT_P, OUT_N):
@@ -167,7 +203,7 @@ class SteeringSpectrum:
             starts = (before != x) & (where == x)
             stops = (before == x) & (where != x)
             pulses = starts.sum(axis=(0, 1))
-            for k in range(BITS):
+            for k in range(GROUPS):
                 fraction_on = on_time[:, k].sum() + pulses[k] * (bank.delays[k, x, OFF]
                                                                 - bank.delays[k, x, ON])
                 fraction_on /= self.duration
@@ -309,7 +345,7 @@ class Network:
                     return voltages[OUT_P] - voltages[OUT_N]
 
         raise RuntimeError("the unit admittance feedback did not converge, "
-                           "so 127 |y Z| is not small against 1")
+                           f"so {TOTAL_UNITS} |y Z| is not small against 1")
 
     def response(self, f_in, f_out):
         """Output phasor at f_out per gate phasor U at f_in, as the pair (direct, image).
@@ -439,7 +475,7 @@ def iip3_dbm(bank, coefficients, fcw=128, df=50e6, f_if=None, *, span=SPAN):
             total += direct * phasor + image * np.conj(phasor)
         return total
 
-    # the cubic term per unit of the linear one, as in every bit
+    # the cubic term per unit of the linear one, as in every group
     cubic = coefficients[3] / coefficients[1]
     fundamental = abs(output(gate_tones, f1 - f_lo))
     intermodulation = abs(cubic * output(third_order_tones(gate_tones), f_if))

@@ -47,6 +47,17 @@ def test_swapped_fingers_keep_their_geometry():
     assert "m=2" not in single
 
 
+def test_series_bleeds_stay_apart():
+    # a half slice's bleed: two equal devices in series on one gate, which are no parallel pair
+    series = NETLIST.replace("Cw0", "X6 cn vdda mid vssa sg13_lv_nmos w=0.15u l=4u\n"
+                                    "X7 mid vdda gn vssa sg13_lv_nmos w=0.15u l=4u\nCw0")
+    text, counts = bank_active.reduce_netlist(series)
+    assert counts == {"dropped": 1, "devices": 7, "instances": 5, "grounded": 0}
+    bleeds = [words for words in devices(text) if "mid" in words]
+    assert sorted(sorted({words[1], words[3]}) for words in bleeds) == [["cn", "mid"], ["gn", "mid"]]
+    assert not any(word.startswith("m=") for words in bleeds for word in words)
+
+
 @pytest.mark.parametrize("netlist, message", [
     (NETLIST.replace("w=4u l=0.3u\nX1", "w=4u l\nX1"), "name=value"),
     (NETLIST.replace(".ends bank\n", ""), ".ends"),

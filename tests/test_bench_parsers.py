@@ -18,47 +18,67 @@ mismatch = load("mismatch")
 noise_post = load("noise_post")
 
 
-def weight_log(weights, bleed=0.0):
-    """ngspice lines as the mismatch deck prints them, for the given bit weights.
+def weight_log(weights, bleed=0.0, skew=0.0):
+    """ngspice lines as the mismatch deck prints them, for the given group weights.
 
-    bleed is the share of every slice's current that goes to each output it is not steered to.
+    bleed is the share of every slice's current that goes to the output it is not steered to,
+    and skew makes each group's out_p path that much stronger and its out_n path weaker.
     """
-    total = sum(weights)
     lines = []
-    for index, (to_p, to_n) in enumerate(mismatch.CONFIGS):
-        on_p = weights[to_p] if to_p is not None else 0.0
-        on_n = weights[to_n] if to_n is not None else 0.0
-        into_p = (1 - 2 * bleed) * on_p + bleed * (total - on_p)
-        into_n = (1 - 2 * bleed) * on_n + bleed * (total - on_n)
-        into_d = total - into_p - into_n
+    for index, to_p in enumerate(mismatch.CONFIGS):
+        into_p = into_n = 0.0
+        for group, weight in enumerate(weights):
+            path_p, path_n = weight * (1 + skew), weight * (1 - skew)
+            if group == to_p:
+                into_p += (1 - bleed) * path_p
+                into_n += bleed * path_n
+            else:
+                into_n += (1 - bleed) * path_n
+                into_p += bleed * path_p
         lines.append(f"weight {index} vp {-into_p:.9e}")
         lines.append(f"weight {index} vn {-into_n:.9e}")
-        lines.append(f"weight {index} vd {-into_d:.9e}")
     return "\n".join(lines)
 
 
+GROUP_WEIGHTS = [1.01, 2.0, 3.9, 8.2, 16.0, 31.5, 64.3, 0.52, 0.47]
+
+
 def test_weights_read_back_exactly():
-    weights = [1.01, 2.0, 3.9, 8.2, 16.0, 31.5, 64.3]
-    result = mismatch.bit_weights(mismatch.parse_weights(weight_log(weights)))
-    assert np.allclose(result, weights, rtol=1e-8)
+    result = mismatch.bit_weights(mismatch.parse_weights(weight_log(GROUP_WEIGHTS)))
+    assert np.allclose(result, GROUP_WEIGHTS, rtol=1e-8)
+
+
+def test_weight_is_the_mean_of_the_two_paths():
+    result = mismatch.bit_weights(mismatch.parse_weights(weight_log(GROUP_WEIGHTS, skew=0.1)))
+    assert np.allclose(result, GROUP_WEIGHTS, rtol=1e-8)
 
 
 def test_bleed_baseline_is_taken_off():
-    weights = [0.5, 2, 4, 8, 16, 32, 64]
+    weights = [1, 2, 4, 8, 16, 32, 64, 0.5, 0.5]
     result = mismatch.bit_weights(mismatch.parse_weights(weight_log(weights, bleed=0.03)))
-    assert np.allclose(result, 0.91 * np.array(weights), rtol=1e-8)
-    assert result[0] == pytest.approx(0.455, rel=1e-8)
+    assert np.allclose(result, 0.94 * np.array(weights), rtol=1e-8)
+    assert result[7] == pytest.approx(0.47, rel=1e-8)
+
+
+def test_every_group_moves_once_from_a_baseline():
+    assert mismatch.CONFIGS[0] is None
+    assert sorted(mismatch.CONFIGS[1:]) == list(range(9))
+    levels = mismatch.gate_levels(7, 1.2)
+    assert levels["en_pha"] == 1.2 and levels["en_p_bha"] == 0.0
+    assert levels["en_nha"] == 0.0 and levels["en_n_bha"] == 1.2
+    assert levels["en_p6"] == 0.0 and levels["en_n6"] == 1.2 and levels["en_n_b6"] == 0.0
+    assert len(levels) == 36
 
 
 def test_missing_weight_fails():
-    text = "\n".join(line for line in weight_log([1, 2, 4, 8, 16, 32, 64]).splitlines()
+    text = "\n".join(line for line in weight_log(GROUP_WEIGHTS).splitlines()
                      if not line.startswith("weight 1 vn"))
     with pytest.raises(ValueError, match="missing"):
         mismatch.parse_weights(text)
 
 
 def test_garbled_weight_fails():
-    text = weight_log([1, 2, 4, 8, 16, 32, 64]).replace("weight 2 vp -", "weight 2 vp x")
+    text = weight_log(GROUP_WEIGHTS).replace("weight 2 vp -", "weight 2 vp x")
     with pytest.raises(ValueError):
         mismatch.parse_weights(text)
 

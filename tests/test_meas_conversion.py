@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.conversion import (IF_FREQUENCY, LO_FREQUENCY, RF_TONES, WINDOW, gain_db,
+from meas.conversion import (IF_FREQUENCY, LO_FREQUENCY, RF_TONES, WINDOW,
+                             admittance_mixing_mv, gain_db, peak_swing_mv,
                              lo_ripple_mv, rejection_db, supply_power_mw,
                              worst_lo_ripple_mv)
 from meas.ngspice_io import read_wrdata
@@ -116,3 +117,47 @@ def test_lo_ripple_without_runs_or_data_fails():
     time, output = ripple_run(0.01, seed=8)
     with pytest.raises(ValueError):
         lo_ripple_mv(time[time < 50e-9], output[time < 50e-9])
+
+
+def mixing_run(common, differential, seed=3):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0], np.cumsum(rng.uniform(5e-12, 20e-12, 11000))))
+    cm = common * np.cos(2 * math.pi * 137.5e6 * time + 0.4)
+    diff = differential * np.cos(2 * math.pi * 262.5e6 * time - 0.7)
+    wanted = 0.05 * np.cos(2 * math.pi * IF_FREQUENCY * time)
+    return time, 0.6 + cm + diff / 2 + wanted, 0.6 + cm - diff / 2 - wanted
+
+
+def test_admittance_mixing_voltages_known():
+    time, out_p, out_n = mixing_run(7.45e-3, 17.5e-3)
+    common, differential = admittance_mixing_mv(time, out_p, out_n, 3)
+    assert common == pytest.approx(7.45, rel=1e-3)
+    assert differential == pytest.approx(17.5, rel=1e-3)
+
+
+def test_admittance_mixing_tells_common_from_differential():
+    time, out_p, out_n = mixing_run(2e-3, 9e-3)
+    # with out_n mirrored about vref, each tone moves to the other combination
+    common, differential = admittance_mixing_mv(time, out_p, 1.2 - out_n, 3)
+    assert common < 1e-3 and differential < 1e-3
+
+
+def test_admittance_mixing_needs_whole_periods():
+    time, out_p, out_n = mixing_run(1e-3, 1e-3)
+    with pytest.raises(ValueError, match="whole number"):
+        admittance_mixing_mv(time, out_p, out_n, 3, window=(45e-9, 124e-9))
+
+
+def test_peak_swing_takes_the_worst_output_either_way():
+    time = np.linspace(0, 130e-9, 2601)
+    low = 0.6 + 0.02 * np.sin(2 * math.pi * 12.5e6 * time)
+    high = 0.6 - 0.05 * np.sin(2 * math.pi * 12.5e6 * time)
+    assert peak_swing_mv(time, [low, high], 0.6) == pytest.approx(50, rel=1e-3)
+    assert peak_swing_mv(time, [high, low], 0.6) == pytest.approx(50, rel=1e-3)
+    assert peak_swing_mv(time, [low], 0.6) == pytest.approx(20, rel=1e-3)
+
+
+def test_peak_swing_outside_the_data_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError, match="outside"):
+        peak_swing_mv(time, [0.6 + 0 * time], 0.6)

@@ -5,10 +5,26 @@ import numpy as np
 import pytest
 
 from model import mixer_model, sine_table
-from model.mixer_model import DUMP, OFF, ON, OUT_N, OUT_P
+from model.mixer_model import OFF, ON, OUT_N, OUT_P
 
 CLOCK = 1e-9
 STAIRCASE = np.array([0, 90, 127, 90, 0, -90, -127, -90], dtype=float)
+UNITS = [1, 2, 4, 8, 16, 32, 64, 0.5, 0.5]
+HALF_A, HALF_B = 7, 8
+
+
+def rule_output(group, magnitude, sign):
+    """Output of one group under the offset-binary steering, written out from its rule."""
+    bit = [(magnitude >> i) & 1 for i in range(7)]
+    if group < 6:
+        to_p = bit[group + 1] ^ sign
+    elif group == 6:
+        to_p = 1 - sign
+    elif group == HALF_A:
+        to_p = bit[0] | sign
+    else:
+        to_p = (1 - bit[0]) & sign
+    return OUT_P if to_p else OUT_N
 
 
 # Closed forms at FCW 128
@@ -18,11 +34,20 @@ STAIRCASE = np.array([0, 90, 127, 90, 0, -90, -127, -90], dtype=float)
 # with X the DFT of x_m. The gains at 137.5 and 387.5 MHz are Z g_unit L[-1] and Z g_unit
 # L[-3], conjugates of L[1] and L[3], so HRR3 = |L[1]| / |L[3]|.
 #
-# Moving one edge of a bit (a step of D units at t_s) by tau removes a pulse of height D and
-# width tau that starts at t_s. Its coefficient is
+# Each edge below is (t_s, D, tau): at t_s the group's current starts or stops flowing into
+# one output, which steps the differential current by D units, and the edge comes tau late.
+# The late edge removes a pulse of height D and width tau that starts at t_s. Its coefficient
+# is
 #   E[n] = -D e^(-j 2 pi n t_s / T) (1 - e^(-j 2 pi n tau / T)) / (j 2 pi n),
-# and E adds to L. A weight error of e on bit k adds e times that bit's own waveform, whose
-# coefficient is the sum of D e^(-j 2 pi n t_s / T) / (j 2 pi n) over its steps.
+# and E adds to L. A weight error of e on a group adds e times that group's own differential
+# waveform, whose coefficient is the sum of D e^(-j 2 pi n t_s / T) / (j 2 pi n) over its
+# edges.
+#
+# The code of the second half period is the negative of the first, and every bit then sits
+# on the other output. At odd n a bit's edge at t_s + 4 therefore weighs exactly as the edge
+# of the other kind at t_s, and a late turn-on into out_p moves HRR3 as much as a late
+# turn-off from it. A handover's on and off edges fall at the same t_s with the same D, so
+# they enter as a pair. The coefficient tests of a single output below tell the edges apart.
 
 def staircase_coefficient(n):
     m = np.arange(8)
@@ -48,21 +73,22 @@ def closed_form_hrr3(error):
                            / abs(staircase_coefficient(3) + error(3)))
 
 
-# bit 6 (64 units) goes to out_p from clock 1 to 4 and to out_n from clock 5 to 8
+# Bit 6 (64 units) is on out_p from clock 0 to 4 and on out_n from clock 4 to 8. Its edges,
+# in the order (out_p on, out_n off) at 0 and (out_p off, out_n on) at 4.
 def bit6_edges(on=0.0, off=0.0):
-    return [(1, 64, on), (4, -64, off), (5, -64, on), (8, 64, off)]
+    return [(0, 64, on), (0, 64, off), (4, -64, off), (4, -64, on)]
 
 
-# bit 5 (32 units) goes to out_p in clock 2 and to out_n in clock 6
+# bit 5 (32 units) is on out_p from clock 1 to 5 and on out_n from clock 5 to 9
 def bit5_edges(on=0.0, off=0.0):
-    return [(2, 32, on), (3, -32, off), (6, -32, on), (7, 32, off)]
+    return [(1, 32, on), (1, 32, off), (5, -32, off), (5, -32, on)]
 
 
-def skewed_bank(bit, shifts):
-    """Ideal bank with delays[bit, x, e] = shifts[(x, e)] in seconds."""
-    delays = np.zeros((7, 2, 2))
+def skewed_bank(group, shifts):
+    """Ideal bank with delays[group, x, e] = shifts[(x, e)] in seconds."""
+    delays = np.zeros((9, 2, 2))
     for (x, event), shift in shifts.items():
-        delays[bit, x, event] = shift
+        delays[group, x, event] = shift
     return dataclasses.replace(mixer_model.ideal_bank(), delays=delays)
 
 
@@ -70,8 +96,9 @@ def skewed_bank(bit, shifts):
 #
 # With a flat load R and a constant conductance y per unit path, every output is memoryless,
 # v_x = R a_x v_g / (1 + R y c_x), and a_x and c_x are constant between edges. We build the
-# delayed pulses of every bit from the code stream, integrate the output against the IF tone
-# exactly on each interval, and sum over enough code periods that every other tone cancels.
+# delayed pulses of every group from the code stream, integrate the output against the IF
+# tone exactly on each interval, and sum over enough code periods that every other tone
+# cancels.
 
 def reference_gain(bank, fcw, f_rf, f_if, resistance, admittance=0.0, phase=0.0):
     steps = mixer_model.period(fcw)
@@ -79,11 +106,9 @@ def reference_gain(bank, fcw, f_rf, f_if, resistance, admittance=0.0, phase=0.0)
     words = [sine_table.sample(m * fcw) for m in range(steps)]
 
     def destination(k, t):
-        magnitude = words[math.floor(t / CLOCK) % steps]
+        magnitude = words[math.floor(t / CLOCK) % steps] & 0x7F
         sign = words[math.floor((t - bank.sign_delay) / CLOCK) % steps] >> 7
-        if not magnitude >> k & 1:
-            return DUMP
-        return OUT_N if sign else OUT_P
+        return rule_output(k, magnitude, sign)
 
     # undelayed switching instants and the state after each
     instants = sorted({round(m * CLOCK, 18) for m in range(steps)}
@@ -91,9 +116,9 @@ def reference_gain(bank, fcw, f_rf, f_if, resistance, admittance=0.0, phase=0.0)
                          for m in range(steps)})
     guard = 1e-3 * CLOCK * min(1.0, min(b - a for a, b in zip(instants, instants[1:])) / CLOCK)
 
-    # delayed pulses of each bit into each output
+    # delayed pulses of each group into each output
     pulses = {}
-    for k in range(7):
+    for k in range(9):
         states = [destination(k, t + guard) for t in instants]
         for x in (OUT_P, OUT_N):
             found = []
@@ -137,11 +162,11 @@ def reference_gain(bank, fcw, f_rf, f_if, resistance, admittance=0.0, phase=0.0)
         factor = []
         for x in (OUT_P, OUT_N):
             weight = units = 0.0
-            for k in range(7):
+            for k in range(9):
                 for start, end in pulses[k, x]:
                     if (middle - start) % duration < end - start:
                         weight += bank.weights[k]
-                        units += 2 ** k
+                        units += UNITS[k]
             factor.append(resistance * weight / (1 + resistance * admittance * units))
         difference = factor[0] - factor[1]
 
@@ -156,10 +181,80 @@ def flat_bank(bank, admittance):
     return dataclasses.replace(bank, unit_admittance=lambda f: np.full(np.shape(f), admittance))
 
 
+# Steering decode
+
+def all_codes():
+    magnitude = np.tile(np.arange(128), 2)
+    sign = np.repeat([0, 1], 128)
+    return magnitude, sign
+
+
+def test_decode_follows_the_rule_for_every_code():
+    magnitude, sign = all_codes()
+    outputs = mixer_model.destinations(magnitude, sign)
+    assert outputs.shape == (256, 9)
+    expected = [[rule_output(k, int(m), int(s)) for k in range(9)]
+                for m, s in zip(magnitude, sign)]
+    assert outputs.tolist() == expected
+
+    # every code is reached exactly: the signed unit sum is the signed code
+    side = np.where(outputs == OUT_P, 1.0, -1.0)
+    assert np.array_equal(side @ np.array(UNITS), np.where(sign == 1, -magnitude, magnitude))
+
+
+def test_on_counts_of_the_two_outputs_add_to_128():
+    outputs = mixer_model.destinations(*all_codes())
+    on_p = (outputs == OUT_P) @ np.array(UNITS)
+    on_n = (outputs == OUT_N) @ np.array(UNITS)
+    assert np.all(on_p + on_n == 128)
+    assert on_p.min() == pytest.approx(0.5) and on_p.max() == pytest.approx(127.5)
+
+    # With each group's four edges at one delay of its own, c_p + c_n stays at 128 between
+    # the edges too, so its ripple lines vanish
+    delays = np.repeat(np.linspace(-20e-12, 30e-12, 9), 4).reshape(9, 2, 2)
+    bank = dataclasses.replace(mixer_model.ideal_bank(), delays=delays, sign_delay=0.3e-9)
+    for fcw in (128, 127, 120):
+        units = mixer_model.SteeringSpectrum(bank, fcw).coefficients(np.arange(-40, 41))[1]
+        total = units[OUT_P] + units[OUT_N]
+        assert total[40] == pytest.approx(128, abs=1e-9)
+        assert np.max(np.abs(np.delete(total, 40))) < 1e-9
+
+
+def test_steering_follows_the_code_walk():
+    steering = mixer_model.steering(128)
+    assert steering.shape == (8, 9)
+    P, N = OUT_P, OUT_N
+
+    # +90 is magnitude bits 6, 4, 3 and 1: 109 units on out_p and 19 on out_n
+    assert list(steering[1]) == [P, N, P, P, N, P, P, N, N]
+    assert list(steering[6]) == [N] * 7 + [P, N]
+    assert list(steering[0]) == [N] * 6 + [P, N, N]
+    assert list(steering[4]) == [P] * 6 + [N, P, P]
+
+
+@pytest.mark.parametrize("magnitude, sign", [
+    ([128], [0]),
+    ([-1], [0]),
+    ([5], [2]),
+    ([5, 6], [0]),
+    ([[5]], [[0]]),
+])
+def test_decode_rejects_bad_codes(magnitude, sign):
+    with pytest.raises(ValueError):
+        mixer_model.destinations(np.array(magnitude), np.array(sign))
+
+
+def test_decode_rejects_fractional_codes():
+    with pytest.raises(TypeError):
+        mixer_model.destinations(np.array([5.0]), np.array([0]))
+
+
 # Ideal bank
 
 def test_ideal_bank_gives_the_table_quantization():
     bank = mixer_model.ideal_bank()
+    assert bank.weights.shape == (9,)
+    assert bank.weights == pytest.approx(100e-6 * np.array(UNITS))
     assert mixer_model.hrr_db(bank, 128, 3) == pytest.approx(61.1, abs=0.1)
     assert mixer_model.hrr_db(bank, 128, 5) == pytest.approx(65.5, abs=0.1)
 
@@ -190,27 +285,17 @@ def test_ideal_bank_matches_the_code_spectrum(fcw):
                                     abs=1e-6)
 
 
-def test_steering_follows_the_code_walk():
-    steering = mixer_model.steering(128)
-    assert steering.shape == (8, 7)
-
-    # code 90 is bits 6, 4, 3 and 1
-    assert list(steering[1]) == [DUMP, OUT_P, DUMP, OUT_P, OUT_P, DUMP, OUT_P]
-    assert list(steering[6]) == [OUT_N] * 7
-    assert list(steering[0]) == [DUMP] * 7
-    assert list(steering[4]) == [DUMP] * 7
-
-
 # Skew and weight errors against the closed forms
 
 def test_skew_of_bit_6():
-    # For odd n the four edges sum to 128 (1 + e^(-j pi n / 4)), so |E[3]| is close to
-    # 128 |1 + e^(-j 3 pi / 4)| tau / T = 98 tau / T units. At 20 ps that is 0.245 units
-    # against |L[1]| = 61.9, 48 dB down, on top of the quantization line 61 dB down.
+    # For odd n the four edges sum to 256 units, so |E[3]| is close to 256 tau / T. At 20 ps
+    # that is 0.64 units against |L[1]| = 61.9, 40 dB down, on top of the quantization line
+    # 61 dB down: HRR3 is 39.1 dB.
     tau = 20e-12
     bank = skewed_bank(6, {(x, e): tau for x in (OUT_P, OUT_N) for e in (ON, OFF)})
     expected = closed_form_hrr3(lambda n: pulse_coefficient(n, bit6_edges(tau / CLOCK,
                                                                           tau / CLOCK)))
+    assert expected == pytest.approx(39.09, abs=0.01)
     assert mixer_model.hrr_db(bank, 128, 3) == pytest.approx(expected, abs=0.01)
 
     # twice the skew is 6 dB worse
@@ -220,29 +305,33 @@ def test_skew_of_bit_6():
 
 
 def test_skew_of_bit_5_on_and_off_edges():
+    # Early turn-ons and late turn-offs of bit 5 take 2.5 ps off its handovers on balance,
+    # which here cancels part of the quantization line
     early, late = 15e-12, -10e-12
     bank = skewed_bank(5, {(OUT_P, ON): early, (OUT_N, ON): early,
                            (OUT_P, OFF): late, (OUT_N, OFF): late})
     expected = closed_form_hrr3(lambda n: pulse_coefficient(n, bit5_edges(early / CLOCK,
                                                                           late / CLOCK)))
+    assert expected == pytest.approx(69.48, abs=0.01)
     assert mixer_model.hrr_db(bank, 128, 3) == pytest.approx(expected, abs=0.01)
 
-    # swapping the on and off shifts moves HRR3 by about 10 dB
-    swapped = closed_form_hrr3(lambda n: pulse_coefficient(n, bit5_edges(late / CLOCK,
-                                                                         early / CLOCK)))
-    assert abs(swapped - expected) > 5
+    # the same skew late moves HRR3 the other way
+    delayed = closed_form_hrr3(lambda n: pulse_coefficient(n, bit5_edges(-early / CLOCK,
+                                                                         -late / CLOCK)))
+    assert expected - delayed > 10
+    opposite = skewed_bank(5, {(OUT_P, ON): -early, (OUT_N, ON): -early,
+                               (OUT_P, OFF): -late, (OUT_N, OFF): -late})
+    assert mixer_model.hrr_db(opposite, 128, 3) == pytest.approx(delayed, abs=0.01)
 
 
-def test_skew_of_one_edge():
+@pytest.mark.parametrize("edge", [(OUT_P, ON), (OUT_P, OFF), (OUT_N, ON), (OUT_N, OFF)])
+def test_skew_of_one_edge(edge):
+    # every one of bit 6's four edges is worth a 64 unit pulse at clock 0 at odd n
     tau = 30e-12
-    turn_on = closed_form_hrr3(lambda n: pulse_coefficient(n, [(1, 64, tau / CLOCK)]))
-    turn_off = closed_form_hrr3(lambda n: pulse_coefficient(n, [(4, -64, tau / CLOCK)]))
-    assert abs(turn_on - turn_off) > 3
-
-    assert mixer_model.hrr_db(skewed_bank(6, {(OUT_P, ON): tau}), 128, 3) == pytest.approx(
-        turn_on, abs=0.01)
-    assert mixer_model.hrr_db(skewed_bank(6, {(OUT_P, OFF): tau}), 128, 3) == pytest.approx(
-        turn_off, abs=0.01)
+    expected = closed_form_hrr3(lambda n: pulse_coefficient(n, [(0, 64, tau / CLOCK)]))
+    assert expected == pytest.approx(46.59, abs=0.01)
+    assert mixer_model.hrr_db(skewed_bank(6, {edge: tau}), 128, 3) == pytest.approx(
+        expected, abs=0.01)
 
 
 @pytest.mark.parametrize("error", [0.01, -0.01, 0.05])
@@ -259,33 +348,93 @@ def test_weight_error_of_bit_6(error):
 def test_weight_error_sign_is_visible():
     high = closed_form_hrr3(lambda n: 0.01 * step_coefficient(n, bit6_edges()))
     low = closed_form_hrr3(lambda n: -0.01 * step_coefficient(n, bit6_edges()))
-    assert abs(high - low) > 10
+    assert high == pytest.approx(51.56, abs=0.01)
+    assert low == pytest.approx(53.81, abs=0.01)
+
+
+def test_weight_error_of_half_a():
+    # Half A is on out_p in clocks 2 and 4 to 7 and on out_n in clocks 0, 1 and 3, a
+    # differential waveform of +-0.5 units whose steps are +1 at 2 and 4 and -1 at 3 and 0.
+    edges = [(2, 1.0, 0), (3, -1.0, 0), (4, 1.0, 0), (8, -1.0, 0)]
+    error = 0.2
+    weights = mixer_model.ideal_bank().weights.copy()
+    weights[HALF_A] *= 1 + error
+    bank = dataclasses.replace(mixer_model.ideal_bank(), weights=weights)
+    expected = closed_form_hrr3(lambda n: error * step_coefficient(n, edges))
+    assert abs(expected - closed_form_hrr3(lambda n: 0)) > 0.3
+    assert mixer_model.hrr_db(bank, 128, 3) == pytest.approx(expected, abs=0.01)
+
+
+# Single outputs against the closed forms
+
+def test_single_output_coefficients_of_bit_6():
+    # Only bit 6 carries weight, and its four edges differ. Into out_p flows w from on_p to
+    # 4 + off_p clocks, into out_n from 4 + on_n to 8 + off_n, so
+    #   A_x[n] = w (e^(-j 2 pi n t_start / T) - e^(-j 2 pi n t_stop / T)) / (j 2 pi n).
+    # The unit counts C_x hold every group, and the skew changes them by the same form with
+    # 64 units less that of the edges on time.
+    shifts = {(OUT_P, ON): 30e-12, (OUT_P, OFF): -10e-12,
+              (OUT_N, ON): 5e-12, (OUT_N, OFF): 20e-12}
+    weight = 6.4e-3
+    weights = np.zeros(9)
+    weights[6] = weight
+    harmonics = np.array([-3, -1, 1, 2, 3, 5, 0])
+    n = harmonics[:-1]
+
+    def spectrum(chosen):
+        bank = dataclasses.replace(skewed_bank(6, chosen), weights=weights)
+        return mixer_model.SteeringSpectrum(bank, 128).coefficients(harmonics)
+
+    def pulse(x, scale, chosen):
+        start = 4 * (x == OUT_N) + chosen.get((x, ON), 0.0) / CLOCK
+        stop = 4 + 4 * (x == OUT_N) + chosen.get((x, OFF), 0.0) / CLOCK
+        return scale * (np.exp(-2j * np.pi * n * start / 8)
+                        - np.exp(-2j * np.pi * n * stop / 8)) / (2j * np.pi * n)
+
+    result, unskewed = spectrum(shifts), spectrum({})
+    for x in (OUT_P, OUT_N):
+        assert result[0, x, :-1] == pytest.approx(pulse(x, weight, shifts), rel=1e-9,
+                                                  abs=1e-15)
+        assert result[1, x, :-1] - unskewed[1, x, :-1] == pytest.approx(
+            pulse(x, 64, shifts) - pulse(x, 64, {}), rel=1e-9, abs=1e-12)
+
+    # the mean of each output is its share of the period
+    assert result[0, OUT_P, -1] == pytest.approx(weight * (4 + (-10e-12 - 30e-12) / CLOCK) / 8)
+    assert result[0, OUT_N, -1] == pytest.approx(weight * (4 + (20e-12 - 5e-12) / CLOCK) / 8)
+    assert result[1, :, -1] - unskewed[1, :, -1] == pytest.approx(
+        [64 * -40e-12 / CLOCK / 8, 64 * 15e-12 / CLOCK / 8])
+
+    # the on and off edges swapped give other coefficients
+    swapped = spectrum({(x, 1 - e): shift for (x, e), shift in shifts.items()})
+    assert np.max(np.abs(swapped[0] - result[0])) > 1e-2 * np.max(np.abs(result[0]))
 
 
 # Unit admittance and load
 
 def mismatched_bank():
     bank = mixer_model.ideal_bank(unit_gm=150e-6)
-    weights = bank.weights * (1 + 0.01 * np.sin(np.arange(7)))
-    delays = np.zeros((7, 2, 2))
+    weights = bank.weights * (1 + 0.01 * np.sin(np.arange(9)))
+    delays = np.zeros((9, 2, 2))
     delays[3, OUT_P, ON] = 25e-12
     delays[6, OUT_N, OFF] = -15e-12
     delays[0] = 40e-12
+    delays[HALF_A, OUT_P, OFF] = 12e-12
+    delays[HALF_B, OUT_N, ON] = -8e-12
     return dataclasses.replace(bank, weights=weights, delays=delays)
 
 
 @pytest.mark.parametrize("f_rf", [137.5e6, 387.5e6, 637.5e6])
 def test_admittance_against_the_time_domain(f_rf):
     resistance, admittance = 1.2e3, 0.4e-6
-    assert 127 * admittance * resistance < 0.1
+    assert 128 * admittance * resistance < 0.1
 
     bank = dataclasses.replace(flat_bank(mismatched_bank(), admittance),
                                node_impedance=lambda f: np.full(np.shape(f), resistance))
     expected = reference_gain(bank, 128, f_rf, 12.5e6, resistance, admittance)
     without = reference_gain(bank, 128, f_rf, 12.5e6, resistance)
 
-    # the feedback moves these gains by 5% to a factor of 5
-    assert abs(expected / without - 1) > 0.04
+    # the feedback moves these gains by 3.6% to 10%
+    assert abs(expected / without - 1) > 0.03
 
     # the truncation error falls with the span
     assert mixer_model.conversion_gain(bank, 128, f_rf, 12.5e6) == pytest.approx(
@@ -328,27 +477,41 @@ def test_image_lands_at_fcw_120(order):
 
 
 # Late sign
+#
+# A sign that comes late puts the new magnitude under the old sign for that time, and the
+# decode steers that pair to its own signed level exactly, whatever the groups' outputs.
 
 def late_sign():
     return dataclasses.replace(mixer_model.ideal_bank(), sign_delay=0.5e-9)
 
 
 def test_late_sign_is_harmless_at_fcw_128():
-    # the sign changes only where the magnitude is 0
+    # the sign changes only where the magnitude is 0, and +0 and -0 are one level
     assert mixer_model.hrr_db(late_sign(), 128, 3) == pytest.approx(
         mixer_model.hrr_db(mixer_model.ideal_bank(), 128, 3), abs=1e-9)
 
 
-@pytest.mark.parametrize("fcw, expected", [(127, 16.0), (120, 17.0)])
+@pytest.mark.parametrize("fcw, expected", [(127, 15.98), (120, 17.23)])
 def test_late_sign_off_fcw_128(fcw, expected):
     bank = late_sign()
-    assert mixer_model.hrr_db(bank, fcw, 3) == pytest.approx(expected, abs=3)
+    assert mixer_model.hrr_db(bank, fcw, 3) == pytest.approx(expected, abs=0.01)
 
     f_lo = mixer_model.lo_frequency(fcw)
     for order in (1, 3):
         f_rf = order * f_lo + f_lo / 10
         assert mixer_model.conversion_gain(bank, fcw, f_rf, f_lo / 10) == pytest.approx(
             reference_gain(bank, fcw, f_rf, f_lo / 10, 1e3), rel=1e-6)
+
+
+def test_late_sign_with_admittance_against_the_time_domain():
+    resistance, admittance = 1.2e3, 0.4e-6
+    bank = dataclasses.replace(flat_bank(late_sign(), admittance),
+                               node_impedance=lambda f: np.full(np.shape(f), resistance))
+    f_lo = mixer_model.lo_frequency(127)
+    f_rf = 3 * f_lo + f_lo / 10
+    expected = reference_gain(bank, 127, f_rf, f_lo / 10, resistance, admittance)
+    assert mixer_model.conversion_gain(bank, 127, f_rf, f_lo / 10) == pytest.approx(
+        expected, rel=1e-3)
 
 
 # Nonlinearity
@@ -410,11 +573,13 @@ def test_fit_polynomial_rejects_bad_input(v, i, order):
 
 
 @pytest.mark.parametrize("changes", [
-    {"weights": np.ones(6)},
-    {"weights": [1.0, 2, 4, 8, 16, 32, np.nan]},
-    {"delays": np.zeros((7, 2))},
-    {"delays": np.zeros((7, 3, 2))},
-    {"delays": np.full((7, 2, 2), np.inf)},
+    {"weights": np.ones(7)},
+    {"weights": np.ones(10)},
+    {"weights": [1.0, 2, 4, 8, 16, 32, 64, 0.5, np.nan]},
+    {"delays": np.zeros((7, 2, 2))},
+    {"delays": np.zeros((9, 2))},
+    {"delays": np.zeros((9, 3, 2))},
+    {"delays": np.full((9, 2, 2), np.inf)},
     {"sign_delay": np.nan},
     {"node_impedance": 1e3},
 ])

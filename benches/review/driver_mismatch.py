@@ -23,11 +23,11 @@ def main():
     # each sample's own mean takes out the common shift of the clock buffer
     spread = (delays - delays.mean(axis=(1, 2, 3), keepdims=True)).std(axis=0, ddof=1)
     print(f"samples = {len(samples)}")
-    for bit in range(edges.BITS):
-        measured = 1e12 * float(np.sqrt(np.mean(spread[bit] ** 2)))
-        model = 1e12 * driver_mismatch.handover_sigma(bit)
-        print(f"sigma_ps_{bit} = {measured:.3f}")
-        print(f"model_sigma_ps_{bit} = {model:.3f}")
+    for index, group in enumerate(edges.GROUPS):
+        measured = 1e12 * float(np.sqrt(np.mean(spread[index] ** 2)))
+        model = 1e12 * driver_mismatch.handover_sigma(index)
+        print(f"sigma_ps_{group} = {measured:.3f}")
+        print(f"model_sigma_ps_{group} = {model:.3f}")
 
 
 if __name__ == "__main__":

@@ -5,11 +5,10 @@ vref vref 0 {vdd/2}
 XB g vcn vcp vdda 0 bias
 vgs gs g dc 0 ac 1
 itrim 0 g dc {itrim}
-XS gs out_p out_n xd vdda 0 0 0 vdda vdda vcn vcp vdda 0 slice
+XS gs out_p out_n vdda 0 0 vdda vcn vcp vdda 0 slice
 vp out_p vo dc 0 ac 0
 vo vo vref {swing}
 vn out_n vref 0
-vd xd vref 0
 
 .control
 * one thread: ngspice's second OpenMP thread costs half again the CPU for a tenth off the run

@@ -1,12 +1,13 @@
 # Mixer-DAC in IHP SG13G2
 
 A one-channel zero-IF down-converter for a multi-band receiver. The RF pin is AC coupled onto
-the gates of 127 unit CMOS-inverter transconductor slices, arranged as a 7-bit binary bank. A
-digital sine code from an on-chip phase accumulator (nco) steers each slice's current to the
-positive output, the negative output or a dump node, so the bank's gain follows a sine and the
-LO's 3rd and 5th harmonics are rejected. At FCW 128 and a 1 GHz clock the code walks 0, 90, 127,
-90 with sign + and then the same with sign -, an eight-phase staircase LO at 125 MHz. An RF tone
-at 137.5 MHz lands at 12.5 MHz on `out_p`/`out_n`.
+the gates of 128 unit CMOS-inverter transconductor slices: 127 in a 7-bit binary bank and one
+more split into two half slices. A digital sine code from an on-chip phase accumulator (nco)
+steers every slice's current to the positive or the negative output in offset binary, so the
+bank's differential gain follows a sine while the two outputs' on-counts add up to 128 at every
+code, and the LO's 3rd and 5th harmonics are rejected. At FCW 128 and a 1 GHz clock the code
+walks 0, 90, 127, 90 with sign + and then the same with sign -, an eight-phase staircase LO at
+125 MHz. An RF tone at 137.5 MHz lands at 12.5 MHz on `out_p`/`out_n`.
 
 The design is built on sg13_lv MOS, rppd, rhigh and cmim of the kit in `$PDK_ROOT/ihp-sg13g2`,
 runs from 1.08 to 1.32 V over -20 to 85 C, and takes a 1 GHz clock, a 50 ohm source and a
@@ -15,35 +16,45 @@ mid-supply reference.
 ```
  rf_in --||--+------------- g ---------------------------+
         Cc   |                                           |
-             Rb (rhigh)    common-mode loop    127 slices: nmos and pmos gm devices,
-             |             (mean of out_p,     each with three switches, three bleeds
-        bias: replica,      out_n, xd)         and three cascodes
-        vcn, vcp from         |                  |             |             |
-        copies of the  <------+----------------out_p         out_n           xd
-        gm devices                               |             |             |
-                                               Rl, Cl        Rl, Cl        Rl, Cl  (rppd to vref, cmim)
+             Rb (rhigh)    common-mode loop    127 slices and 2 half slices: nmos and
+             |             (mean of out_p      pmos gm devices, each with two switches,
+        bias: replica,      and out_n)         two bleeds and two cascodes
+        vcn, vcp from         |                  |             |
+        copies of the  <------+----------------out_p         out_n
+        gm devices                               |             |
+                                               Rl, Cl        Rl, Cl      (rppd to vref, cmim)
 
- code --> 7 drivers: decode to out_p, out_n, xd, three retiming flops, matched chains
-                     --> en_p, en_n, en_d (nmos switches) and en_p_b, en_n_b, en_d_b (pmos)
- clk --> clkbuf --+--> the 21 driver flops
-                  +--> nco (RTL, rising edge) --> code[7:0]
+ code --> 7 drivers, bit k from m[k+1] xor s (bit 6 from not s), and one driver of the
+          split unit from m[0] and s: decode, two retiming flops per group, matched chains
+                     --> en_p, en_n (nmos switches) and en_p_b, en_n_b (pmos), 36 nets
+ clk --> clkbuf --+--> the 18 driver flops
+                  +--> nco (RTL, rising edge) --> code[7:0] = s, m[6:0]
 ```
 
 The slice is the part that sets this design apart from a plain switched-gm mixer-DAC. Its gm
 devices conduct the same current at every code, and only where that current goes changes. The
 input capacitance, the supply current and the gate kickback therefore do not follow the code,
-and turning a slice on and off are mirror images of each other. Each branch switches at the gm
-drain, with nmos switches on the nmos branch and pmos switches on the pmos branch at full gate
-drive, and a cascode behind every switch keeps its destination away from the gm device. A weak
-bleed beside every switch keeps the cascode source of an off path near its on level, so a
-turn-on need not first pull that node down from the output's voltage. No node that follows an
-output ever changes sides. The design review (doc/design_review.rst) explains why the planned
-commutator behind a shared node, and later a shared cascode per branch, were dropped.
+and turning a slice towards one output or the other are mirror images of each other. Each
+branch switches at the gm drain, with nmos switches on the nmos branch and pmos switches on the
+pmos branch at full gate drive, and a cascode behind every switch keeps its output away from
+the gm device. A weak bleed beside every switch keeps the cascode source of an off path near its
+on level, so a turn-on need not first pull that node down from the output's voltage. No node
+that follows an output ever changes sides.
 
-The output common mode is held by a loop. The three currents into out_p, out_n and xd always
-add up to 127 times the difference of a slice's pmos and nmos currents, whatever the code, so
-their mean voltage measures that imbalance alone. A tail-less nmos pair compares it with vref
-and trims g through the same node that the replica biases.
+The steering is offset binary with a split unit. Bit k of the 127-unit bank (k = 0 to 5) goes
+to out_p when m[k+1] differs from the sign s, and bit 6 when s is clear; half A of the split
+unit goes to out_p when m[0] or s is set, half B when m[0] is clear and s is set. The
+differential weight is then exactly the sign-magnitude code, from -127 to +127, and every unit
+is on one output or the other at every code, so neither the outputs' common-mode current nor the
+bank's output admittance carries an even LO harmonic that would mix the outputs' own voltages
+back to the IF (design review, case W1). The design review (doc/design_review.rst) explains why
+the planned commutator behind a shared node, then a shared cascode per branch, and then a dump
+node for the off units were dropped.
+
+The output common mode is held by a loop. The two currents into out_p and out_n always add up
+to 128 times the difference of a slice's pmos and nmos currents, whatever the code, so their
+mean voltage measures that imbalance alone. A tail-less nmos pair compares it with vref and
+trims g through the same node that the replica biases.
 
 ## Results
 
