@@ -17,10 +17,12 @@ with the magnitude in each bit's driver, behind that bit's own sign flop, so eve
 six switch-gate nets leaves its flop on the same clock edge. The rows of the first three reviews
 are written for that design.
 
-The fourth review changed the steering again. The dump node is gone: every unit sends both branch
-currents to out_p or to out_n in offset binary, and a 128th unit split into two half slices
-reaches the odd codes, so the sum of the two outputs' on-counts is 128 at every code. The last
-two sections are written for that design.
+The third review of the built design (W1 to W7) led to a change of the steering, reviewed
+before it was built (X1 to X5). The dump node is gone: every unit sends both branch currents to
+out_p or to out_n in offset binary, and a 128th unit split into two half slices reaches the odd
+codes, so the sum of the two outputs' on-counts is 128 at every code. The W rows describe the
+design with the dump, as it was reviewed; their fixes and runs, and the X rows, are written for
+the design as now built.
 
 First review
 ------------
@@ -421,3 +423,168 @@ slack figures from the -1.42 ns; those are estimates, not runs. Seven faults wer
      - costs I/Q matching
      - A two-flop synchronizer releases every register on the clock.
      - flow bench (recovery checks are part of the setup slack).
+
+Third review of the built design
+--------------------------------
+
+The design as signed off in the clean-clone CI run of cd4ec0f was read again, netlists,
+benches, model and waveforms, by two reviewers with no part in it, one on the analog circuit and
+one on the logic and its timing. Their figures are from that run's waveforms and, for W1, from
+two transistor trials on copies of the design. Seven faults were kept. W1 was mended by the
+steering change below; W2 to W7 are open and stand in signoff/pending. "CI run" is the
+clean-clone run that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - HRR3 was set by the bank's output admittance mixing the outputs' own voltages back to
+       the IF. Each output's on-count was a half-wave (the dump took the rest), so the outputs'
+       common mode carried the LO's even harmonics: 7.45 mV at 137.5 MHz and 17.5 mV of
+       differential at 262.5 MHz with the 387.5 MHz tone at typical, each mixed by the
+       admittance (its capacitive part as much as its conductance) to about 3 mV at 12.5 MHz.
+       HRR3 read 37.2, 40.2 and 36.5 dB, and the error model 29 to 38 dB over FCW 32 to 240.
+     - blocked the HRR3 margin, the load's pole and the model rows
+     - Offset-binary steering with a split unit (cases X1 to X5 below): every unit on out_p
+       or out_n at every code, no dump. In the CI run the 387.5 MHz run's common mode at
+       137.5 MHz reads 0.20, 0.12 and 0.10 mV, its differential at 262.5 MHz 17.9, 11.4 and
+       20.1 mV, HRR3 52.4, 58.5 and 48.8 dB and HRR5 68.0, 48.5 and 61.4 dB (typical, slow,
+       fast). The error model at typical reads HRR3 of 49.5 to 75.3 dB (lowest at FCW 32)
+       and HRR5 of 60.1 to 92.0 dB over FCW 32 to 240 (doc/model_fcw.png). The pole was left
+       where it was.
+     - conversion bench at every corner with the bank extracted (hrr3, hrr5, cm137_mv,
+       diff262_mv); doc/model_fcw.png from the typical conversion run.
+   * - W2
+     - The nmos and pmos bleeds carry different currents, so every code leaves a static
+       differential current on the outputs; the pmos cascodes on out_p sat about 50 mV inside
+       triode at code 127. The DNL row can't see it, because its deck forces the outputs to
+       vref.
+     - chip fails off FCW 128; costs LO ripple and headroom
+     - Not mended here. The mismatch bench's nominal static deck of the whole circuit prints
+       out_p at code 127 50.3, 42.9 and 43.8 mV above vref at typical, slow and fast, with the
+       common mode 8.1, 7.7 and 9.3 mV above it (out127_mv, cm127_mv, CI run). No row holds
+       it yet.
+     - signoff/pending, static_output_offset.
+   * - W3
+     - At the specification's 10 mV tone each output swung -81 to +95 mV around vref against
+       24 to 30 mV of saturation margin; the model's IIP3 leaves the output side out, and the
+       transistor two-tone run was not repeated with the present load.
+     - limits dynamic range; the stretch figure is optimistic
+     - Not mended here. The conversion bench now prints the largest excursion of either output
+       from vdd/2 over its runs (peak_swing_mv): 122, 99 and 159 mV at typical, slow and fast
+       in the CI run. The unit bench's margin at the swing (swing_headroom_mv) reads 32.3,
+       31.2 and -19.0 mV (benches/review/unit.sp, runs of the design of 604082f).
+     - signoff/pending, output_headroom.
+   * - W4
+     - The model yield row is judged on a partial model: each sample's weights and a drawn
+       driver delay, but not the corner's admittance, impedance and input transfer.
+     - binding row passes on a partial model
+     - Not mended here.
+     - signoff/pending, model_sample_terms.
+   * - W5
+     - The model's first stage was 1.2 to 1.9 dB high against the transient's RF voltages on
+       the outputs.
+     - blocks model_agreement
+     - Not mended here. With the new steering the model reads 61.1, 56.1 and 61.8 dB of HRR3
+       against the transistors' 52.4, 58.5 and 48.8 dB (model_error_db 0, 0 and 13.0 dB, CI
+       run).
+     - conversion bench (model_error_db); signoff/pending, model_agreement.
+   * - W6
+     - The code interface fails between typical and slow: the drivers need 0.29 to 0.35 ns of
+       setup at ss behind their decode, code7 drives many gate inputs, and the conversion bench
+       at slow takes every code one edge late.
+     - chip fails while CI passes
+     - Not mended here. The new decode puts a nor2, a nand2 and an aoi21 or oai21 ahead of each
+       flop, each code input carries 9.5 um of gate in each group's decode and code7 reaches
+       every group; the drivers' setup was not characterised.
+     - signoff/pending, flow_setup and code_interface.
+   * - W7
+     - fcw and rst_n are timed from the mean tree arrival while the outputs are timed at the
+       port, so a write while running can land on two edges.
+     - costs I/Q matching; chip fails on a write
+     - Not mended here.
+     - signoff/pending, input_timing.
+
+Review of the steering change
+-----------------------------
+
+The plan's answer to W1 was reviewed before anything was built, by one reviewer who had the
+specification, the plan and the W rows, and who worked the cases by hand and with a
+harmonic-transfer model of its own; no simulation was run in that review. Its recommended form
+was built: offset binary on the 127 units (bit k from m[k+1] xor the sign for k = 0 to 5, bit 6
+from the inverted sign), no dump, and a 128th unit split into two half slices, driven from m[0]
+and the sign, which splits when m is odd and goes whole to the side opposite the sign when m is
+even. The error model over all 256 codes reaches every integer weight from -127 to +127
+(tests/test_mixer_model.py), and before the build it read HRR3 and HRR5 of 58.4 and 53.0 dB at
+typical, 55.0 and 50.5 at slow and 61.4 and 54.9 at fast on the parameters measured on the
+design with the dump, against 33.4 to 35.9 dB of HRR3 with the dump's own steering. X1 and X2 are open hazards of any steering with a
+constant on-count; X3 to X5 were costs of splitting every unit, which the built form avoids
+in part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - The charge moved at each steering step is unchanged by a constant on-count, and the LO
+       ripple grows with the output impedance at 125 MHz once the pole returns to 40 MHz
+       (about 55 to 77 mV by the reviewer's estimate).
+     - blocks lo_ripple once the pole moves
+     - Open. The pole was left at the present load, and the ripple reads 30.4, 15.5 and
+       41.5 mV at typical, slow and fast in the CI run, against 20 mV.
+     - conversion bench (lo_ripple_mv); signoff/pending, lo_ripple.
+   * - X2
+     - Every code now sends half the bank's RF current into each output, so each output's
+       peak excursion grows; at a 40 MHz pole the reviewer put it near 76 to 83 mV per side
+       against 24 to 30 mV of saturation margin.
+     - blocks W3; a nonlinear path in the HRR3 run itself
+     - Open. With the present load the largest excursion of either output from vdd/2 over
+       the conversion runs reads 122, 99 and 159 mV at typical, slow and fast (peak_swing_mv,
+       CI run). The least margin at the peaks is not printed yet.
+     - conversion bench (peak_swing_mv); signoff/pending, output_headroom.
+   * - X3
+     - Half slices in every unit would add about 36% more MOS and 50% more bank nodes and push
+       the CI time over its budget.
+     - misses the CI time
+     - The built form keeps 127 whole units and adds two half slices: the extracted bank holds
+       2488 devices (1812 simulated instances), 18 driver flops and 36 switch-gate nets. The
+       conversion bench took 78.7, 72.0 and 76.7 CPU minutes (typical, slow, fast) and the
+       whole CI run 59.9 minutes on 8 cores, over the 40 minutes asked of it.
+     - CI wall and CPU time in the README; signoff/pending, ci_time.
+   * - X4
+     - Half slices at half area would cut the DNL yield to about 90% at the plan's 1.6% unit
+       sigma.
+     - threatens dnl_yield
+     - The built form keeps full-unit sigma in the 127 units; only the 128th unit is in
+       halves, and it moves by one LSB. Offset binary moves a unit from one output to the
+       other at a step, so a unit's weight error enters a step twice (doc/failures.rst). The
+       mismatch bench at slow reads a DNL yield of 0.99 over 100 samples, worst sample
+       0.507 LSB.
+     - mismatch bench, dnl_yield.
+   * - X5
+     - An off unit split into halves adds its halves' difference to the output with no
+       chopping, so flicker reaches baseband.
+     - costs NF near DC, no row covers it
+     - Partly avoided: the 127 whole units all change sides with the sign and stay chopped.
+       The 128th unit's halves go to opposite outputs whenever m is odd, whatever the sign, so
+       at odd codes one unit's half-to-half flicker difference reaches the output unchopped.
+       No bench measures flicker with chopping; the noise row's .noise estimate at static codes
+       can't see it.
+     - signoff/pending, flicker_chopping.
+
+The zero crossings move bit 6 against bits 4 and 1, so skew now costs HRR: the reviewer put the
+5th percentile of HRR3 at 46 dB with 4 ps of random per-bit skew. The drivers were rebuilt with
+three stages at fanout 3 behind each flop output, and the switch-gate tracks in the bank were
+shielded (doc/failures.rst); the edges bench reads 1.44, 1.44 and 1.34 ps of skew at typical,
+slow and fast in the CI run, against the 4 ps row.

@@ -424,8 +424,8 @@ to 7 fF. The drivers had been sized for that wiring as if grounded. The fix, in 
   665 to 830 pF with 1.9 ohm in place of 2.2.
 
 The skew then read 1.44, 1.44 and 1.34 ps at typical, slow and fast, with overlap of 35.0,
-43.7 and 31.5 ps and droop of 7.3, 6.0 and 9.2 mV (edges bench, extracted bank, runs of this
-revision's working tree before its commit).
+43.7 and 31.5 ps and droop of 7.3, 6.0 and 9.2 mV (edges bench, extracted bank, clean-clone CI
+run of 604082f; the same figures as the runs made while fitting).
 
 Unit weight errors count twice in offset binary
 -----------------------------------------------
@@ -434,5 +434,21 @@ unit from one output to the other, so a unit's weight error enters a step of the
 weight twice, where sign-magnitude steering with a dump moved it once. The bank's wiring slip
 (bit 5's group wired to bit 4's nets) now reads 4.00 LSB of DNL at typical against 2.0 before
 (bank configuration, dnl_nominal, run on a copy with the fault patch). The mismatch bench at
-slow still passes its yield row (100 samples, worst DNL 0.51 LSB against 0.5, yield 0.99), but
-with less room than before.
+slow still passes its yield row, with less room than before: 99 of 100 samples within 0.5 LSB,
+the worst at 0.507 LSB (clean-clone CI run of 604082f).
+
+CI time with the new steering
+-----------------------------
+The clean-clone CI run of 604082f took 59.9 minutes on 8 cores, against the 40 asked of the
+steering change and the 31 of the run of cd4ec0f. The conversion bench took 78.7, 72.0 and
+76.7 CPU minutes at typical, slow and fast, and each of the 100 mismatch samples about 52 s,
+so the mixer's bench phase holds over 45 minutes of CPU on 8 cores before its tail (edges,
+noise and the drivers' fault at the end); three speed-test transients of 30 ns ran beside it
+for 7 minutes. Two causes were ruled out on the 137.5 MHz deck shortened to 30 ns at typical,
+run side by side: the bank without the track shields (351 s of analysis), the drivers as they
+were before the shields and the refit (336 s) and the design as built (352 s) took the same
+time within 5%, and a vssa bond wire of 1 pH in place of 1 nH saved 11%. In the mismatch
+bench, the direct Newton solve at slow in place of gmin stepping took 61 s against 52 s for
+sample 1. Not mended: the nine 125 ns transients and the 100 samples' ten operating points
+each are what the rows ask for, and no saving that keeps them was found (signoff/pending,
+ci_time).

@@ -108,7 +108,7 @@ def mismatch(run, out):
     fig.savefig(out / "mismatch.png", dpi=110)
 
 
-def model_over_fcw(run, out):
+def model_over_fcw(run, out, name):
     folder = run / "conversion" / "typical"
     weights, admittance, _ = model_parameters.read_weights_and_admittance(folder / "weights")
     impedance, transfer = model_parameters.read_impedance_and_transfer(folder / "impedance")
@@ -128,8 +128,8 @@ def model_over_fcw(run, out):
     axis.plot(words, hrr5, "s-", ms=3, label="HRR5")
     axis.set_xlabel("FCW (LO = FCW / 1024 GHz)")
     axis.set_ylabel("model rejection (dB)")
-    axis.set_title("Model at typical, IF = LO / 10, parameters of the typical conversion run",
-                   fontsize=8)
+    axis.set_title(f"Error model at typical, IF = LO / 10, parameters of the typical conversion\n"
+                   f"run of the {name}", fontsize=8)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     fig.tight_layout()
@@ -226,7 +226,7 @@ def main():
     spectrum(options.run, options.out)
     rejection(options.run, options.out, options.crossing)
     mismatch(options.run, options.out)
-    model_over_fcw(options.run, options.out)
+    model_over_fcw(options.run, options.out, options.name)
 
 
 if __name__ == "__main__":

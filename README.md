@@ -58,77 +58,90 @@ trims g through the same node that the replica biases.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 8ba7928 (`.ci/run`, spec/values.csv
+The figures below are from the clean-clone CI run of commit 604082f (`.ci/run`, spec/values.csv
 of build/signoff/mixer), with every block on its schematic but the bank, which is simulated from
-its extracted layout (capacitance only, dummy ring left out, coupling under 10 aF grounded). signoff labels these rows "on the
-schematic" because the other blocks are not drawn. "model" marks the error model's figures,
-"routed nco" the stock flow's and "RTL" the logic bench's. The table is printed by
-`doc/plots.py --markdown` from that run; doc/datasheet.rst holds the same table with the
-plots.
+its extracted layout (capacitance only, dummy ring left out, coupling under 10 aF grounded).
+signoff labels these rows "on the schematic" because the other blocks are not drawn. "model"
+marks the error model's figures, "routed nco" the stock flow's and "RTL" the logic bench's. The
+table is printed by `doc/plots.py --markdown` from that run; doc/datasheet.rst holds the same
+table with the plots.
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
-| gain_typical | at least 12 dB | 19.27 |  |  | schematic, bank extracted |
-| gain | at least 12 dB | 19.27 | 16.42 | 18.8 | schematic, bank extracted |
-| hrr3 | at least 35 dB | 37.19 | 40.23 | 36.46 | schematic, bank extracted |
-| hrr5 | at least 35 dB | 45.22 | 47.33 | 42.29 | schematic, bank extracted |
-| dnl_yield | at least 0.95 share of samples |  | 100% |  | schematic, bank extracted |
+| gain_typical | at least 12 dB | 18.91 |  |  | schematic, bank extracted |
+| gain | at least 12 dB | 18.91 | 16.34 | 18.38 | schematic, bank extracted |
+| hrr3 | at least 35 dB | 52.4 | 58.46 | 48.76 | schematic, bank extracted |
+| hrr5 | at least 35 dB | 68.04 | 48.5 | 61.4 | schematic, bank extracted |
+| dnl_yield | at least 0.95 share of samples |  | 99% |  | schematic, bank extracted |
 | model_hrr3_yield | at least 0.95 share of samples |  | 100% |  | model, sample weights |
-| noise_figure | at most 12 dB | 6.259 |  |  | schematic, bank extracted |
-| power | at most 9 mW | 6.651 |  |  | schematic, bank extracted |
-| model_agreement | at most 3 dB | 3.742 | 4.646 | 0.4985 | model against schematic |
-| bias_startup | at most 50 us | 14.28 | 24.05 | 11 | schematic, bank extracted |
+| noise_figure | at most 12 dB | 8.288 |  |  | schematic, bank extracted |
+| power | at most 9 mW | 6.974 |  |  | schematic, bank extracted |
+| model_agreement | at most 3 dB | 0 | 0 | 13.02 | model against schematic |
+| bias_startup | at most 50 us | 13.42 | 22.38 | 10.63 | schematic, bank extracted |
 | logic_bench | at most 0 count | 0 |  |  | RTL |
 | logic_reset | at most 0 count | 0 |  |  | RTL |
 | flow_setup | at least 0 ns | -0.1014 |  |  | routed nco |
 | flow_hold | at least 0 ns | 0.1073 |  |  | routed nco |
 | flow_route | at most 0 count | 0 |  |  | routed nco |
-| iip3 | at least 0 dBm (stretch) | 2.891 |  |  | model, fitted slice |
-| dnl_nominal | at most 0.5 LSB | 3e-05 | 6e-05 | 0.00022 | schematic, bank extracted |
-| load_pole | at least 10 and at most 25 MHz | 17.12 | 14.52 | 21.08 | schematic, bank extracted |
-| edge_skew | at most 4 ps | 14.15 | 22.12 | 10.55 | schematic, bank extracted |
-| edge_overlap | at least 0 ps | 32.4 | 33.69 | 31.76 | schematic, bank extracted |
-| driver_droop | at most 10 mV | 6.868 | 5.733 | 8.281 | schematic, bank extracted |
-| model_hrr3_nominal | at least 40 dB | 60.95 | 60.18 | 61.2 | model, bench edges |
-| cm_loop_phase | at least 45 deg | 85.65 | 89.31 | 88.29 | schematic, bank extracted |
+| iip3 | at least 0 dBm (stretch) | 2.746 |  |  | model, fitted slice |
+| dnl_nominal | at most 0.5 LSB | 0.00762 | 0.03531 | 0.02492 | schematic, bank extracted |
+| load_pole | at least 10 and at most 25 MHz | 16.8 | 14.81 | 20.96 | schematic, bank extracted |
+| edge_skew | at most 4 ps | 1.436 | 1.441 | 1.338 | schematic, bank extracted |
+| edge_overlap | at least 0 ps | 34.99 | 43.66 | 31.46 | schematic, bank extracted |
+| driver_droop | at most 10 mV | 7.336 | 6.024 | 9.249 | schematic, bank extracted |
+| model_hrr3_nominal | at least 40 dB | 58.78 | 58.93 | 59.57 | model, bench edges |
+| cm_loop_phase | at least 45 deg | 79.04 | 83.77 | 80.14 | schematic, bank extracted |
 
 The flow rows are the worst over the flow's own slow, typical and fast libraries, and signoff
 files them, like the logic rows, under typical.
 
 The rows of gain, HRR3, HRR5, noise, power and DNL yield are met at every corner; model
-agreement is not (see below). The power row holds at typical only; the bench prints 3.90 and
-10.96 mW at slow and fast. The start-up time is counted from the start of a 10 us supply ramp
-until g, vcn and vcp are within 5 mV, the bank's analog supply current within 1% and the mean of
-out_p, out_n and xd within 5 mV of the operating point that the conversion transient starts
-from; it measures the bank's own current and the output common mode, not the replica. The
-noise figure is a .noise estimate at the eight static codes, weighted by dwell, without noise
-folding. The same run printed an LO ripple of 29.0, 14.7 and 36.9 mV on the differential
-output (lo_ripple_mv, typical, slow, fast), a worst sample DNL of 0.27 LSB, and a model HRR3
-between 54.1 and 80.5 dB over the samples. The output common mode at code 127 is printed at
-the nominal corners (cm127_mv: 27.8, 24.0 and 25.2 mV above vref at typical, slow and fast);
-`make common-mode` prints it over the 100 mismatch samples.
+agreement is not at fast (see below). The power row holds at typical only; the bench prints 4.11
+and 11.63 mW at slow and fast. The start-up time is counted from the start of a 10 us supply
+ramp until g, vcn and vcp are within 5 mV, the bank's analog supply current within 1% and the
+mean of out_p and out_n within 5 mV of the operating point that the conversion transient starts
+from; it measures the bank's own current and the output common mode, not the replica. The noise
+figure is a .noise estimate at the eight static codes, weighted by dwell, without noise folding
+and without the flicker that the split unit leaves unchopped at odd codes (signoff/pending,
+flicker_chopping). The same run printed:
+
+- an LO ripple of 30.4, 15.5 and 41.5 mV on the differential output at typical, slow and fast
+  (lo_ripple_mv, against 20 mV: signoff/pending, lo_ripple);
+- a largest excursion of either output from vdd/2 of 122, 99 and 159 mV over the conversion
+  runs (peak_swing_mv; signoff/pending, output_headroom);
+- with the 387.5 MHz tone, 0.20, 0.12 and 0.10 mV of common mode at 137.5 MHz on the outputs
+  (cm137_mv) and 17.9, 11.4 and 20.1 mV of differential at 262.5 MHz (diff262_mv), the two
+  voltages that the bank's output admittance mixed back to the IF when the off units went to a
+  dump node (design review, case W1);
+- out_p 50.3, 42.9 and 43.8 mV above vref at code 127 with the common mode 8.1, 7.7 and 9.3 mV
+  above it (out127_mv and cm127_mv of the mismatch bench's nominal runs; signoff/pending,
+  static_output_offset);
+- a worst sample DNL of 0.507 LSB (99 of 100 samples within 0.5 LSB) and a model HRR3 between
+  51.7 and 73.2 dB over the samples.
 
 The conversion bench reads each gain over one IF period from 45 ns, 30 ns after the nco's
-first code reaches the bank, with 10 mV at 137.5 MHz and 30 mV at 387.5 and 637.5 MHz. Earlier
-runs read it from about 15 ns after the first code, before the outputs had settled from the
-LO's start, and their HRR figures were off by several dB (doc/failures.rst).
+first code reaches the bank, with 10 mV at 137.5 MHz and 30 mV at 387.5 and 637.5 MHz.
 
-Rows that are not met, and parts of the specification that are not built, stand in
-signoff/pending with their figures: model agreement, the nco's setup at the slow library, the
-edge skew, the model's per-sample terms and noise, the unit gm ro, the LO ripple, two review
-cases, the crossings and the CI time. `signoff run signoff/mixer.toml` therefore ends in
-SIGNOFF OPEN, not PASS; `signoff run signoff/bank.toml` ends in SIGNOFF PASS (DRC clean, LVS
-match, area 88,281 um2). All four planted faults are caught: the bank wiring slip by the
-bank configuration's dnl_nominal (2.0 LSB at every corner), the missing via by LVS, the bit-6 driver built for one unit's load by
-model_hrr3_nominal (27.1 to 33.4 dB against 40), and the fold slip by the logic bench.
+Rows that are not met, and parts of the specification and of the design reviews that are not
+built, stand in signoff/pending with their figures: model agreement at fast, the nco's setup at
+the slow library and the code interface behind it, the input timing, the model's per-sample
+terms and noise, the unit gm ro, the LO ripple, the static output offset, the output headroom,
+the flicker of the split unit, two earlier review cases, the crossings and the CI time.
+`signoff run signoff/mixer.toml` therefore ends in SIGNOFF OPEN, not PASS; `signoff run
+signoff/bank.toml` ends in SIGNOFF PASS (DRC clean, LVS match, area 64,583 um2). All four
+planted faults are caught in that run: the bank wiring slip by the bank configuration's
+dnl_nominal (4.01, 3.98 and 4.00 LSB at typical, slow and fast), the missing via by LVS, the
+bit-6 driver built for one unit's load by model_hrr3_nominal (22.8, 19.2 and 25.5 dB against
+40), and the fold slip by the logic bench.
 
 ## Error model
 
 `model/mixer_model.py` treats the bank and its loads as a linear network switched once per
 clock over one LO period (1024 / gcd(FCW, 1024) clocks). The current into each output is the
-gate voltage times the weights of the bits steered there, less the unit admittance step times
-the output voltage for every unit whose path to that output is on. Each bit's current moves at
-its own steering time after the clock edge, into and out of each output. The output voltages
+gate voltage times the weights of the groups steered there (bits 0 to 6 and the two halves of
+the split unit, nine groups), less the unit admittance step times the output voltage for every
+unit whose path to that output is on. Each group's current moves at its own steering time after
+the clock edge, into and out of each output. The output voltages
 come from the node impedance, and the gate voltage from the input transfer. The model solves
 the harmonic transfer of that network and gives gain, HRR3 and HRR5 at any FCW, and IIP3 from
 the slice's DC transfer fitted to a polynomial. Its tests check the code table's 61.1 and
@@ -138,8 +151,10 @@ the slice's DC transfer fitted to a polynomial. Its tests check the code table's
 The parameters come from runs of the bench that prints the model's figure, at the same corner.
 The conversion bench takes the weights and the unit admittance step from its own run of the
 mismatch bench's DC weight deck with two admittance sweeps added (benches/model_parameters.py),
-the node impedance and input transfer from an AC deck of the closed common-mode loop at code 0,
-and the steering times from the switch-gate nets of its own 137.5 MHz transient. The edges bench prints the model's
+the node impedance and input transfer from an AC deck of the closed common-mode loop at code +0
+(the impedance of the bare node, with the 64 units' admittance on each output taken out,
+since the model adds every on path's own), and the steering times from the switch-gate nets of
+its own 137.5 MHz transient. The edges bench prints the model's
 HRR3 from its own steering edges with binary weights (model_hrr3_nominal, the row that the
 drivers' planted fault aims at). The mismatch bench gives every sample the model with the
 sample's own weights and a drawn driver delay mismatch (`model/driver_mismatch.py`, from the
@@ -164,12 +179,12 @@ corner that the conversion bench's d_cosim bridges carry; sign-off runs leave it
 | Block | File | Ports |
 |---|---|---|
 | coupling | cells/coupling.sp | rf_in g vssa |
-| slice | cells/slice.sp | g out_p out_n xd en_p en_n en_d en_p_b en_n_b en_d_b vcn vcp vdda vssa |
-| bank | cells/bank.sp, drawn by layout/bank.py | g out_p out_n xd, six switch-gate nets per bit, vcn vcp vdda vssa |
+| slice, half_slice | cells/slice.sp | g out_p out_n en_p en_n en_p_b en_n_b vcn vcp vdda vssa |
+| bank | cells/bank.sp, drawn by layout/bank.py | g out_p out_n, four switch-gate nets for each of bits 0 to 6 and halves ha and hb, vcn vcp vdda vssa |
 | bias | cells/bias.sp | g vcn vcp vdda vssa |
-| load | cells/load.sp | out_p out_n xd vref vssa |
-| cmfb | cells/cmfb.sp | out_p out_n xd vref g vdda vssa |
-| driver | cells/driver.sp | driver_N: m s clk en_p en_n en_d en_p_b en_n_b en_d_b vddd vssd; clkbuf: clk_in clk vddd vssd |
+| load | cells/load.sp | out_p out_n vref vssa |
+| cmfb | cells/cmfb.sp | out_p out_n vref g vdda vssa |
+| driver | cells/driver.sp | driver_N: m s clk en_p en_n en_p_b en_n_b vddd vssd; driver_half: m s clk and four nets for each half; clkbuf: clk_in clk vddd vssd |
 | mixer | cells/mixer.sp | rf_in out_p out_n vref clk code0..code7 clk_nco vdda vssa vddd vssd |
 | nco | rtl/nco.sv | clk rst_n fcw[9:0] code[7:0] |
 
@@ -177,17 +192,20 @@ The quarter-wave table `rtl/sine_table.svh` is generated by `model/sine_table.py
 holds the reference nco that the logic bench checks against.
 
 The bank is the only drawn block. `layout/bank.py` places the kit's PCells one at a time in a
-common-centroid array (every bit point-symmetric about the centre cell), with a ring of dummy
-slices and decap rows, and routes each bit's switch-gate nets so that their load grows with the
-bit. `signoff/bank.toml` holds its DRC, LVS and extraction, one row on the bank alone and its two
-planted faults (the missing via and the wiring slip). Every
-whole-circuit bench simulates the extracted bank: `make extract` runs `signoff extract` and then
-`layout/bank_active.py`, which drops the dummy ring (every terminal on one rail, so no current
-and no charge) and keeps exactly parallel fingers as one instance with m, which halves the
-bank's simulated MOS count, and splits each coupling capacitor under 10 aF into halves to vssa
-(2647 of them, 6.8 fF of the bank's 4813 fF of coupling), which keeps every net's total
-capacitance and saves the conversion transient a fifth of its CPU time. `doc/bank_layout.png` is generated from the GDS by
-`layout/bank_image.py` (`make layout-image`).
+common-centroid array (every bit point-symmetric about the centre cell, the two half slices in
+the centre column of the top and bottom rows), with a ring of dummy slices and decap rows, and
+routes each group's switch-gate nets on metal4 tracks with a vssa shield between every two
+tracks and between the spines, so no switch-gate net couples more than 1 fF into another
+group's (doc/failures.rst). It runs under klayout or the kit's Python. `signoff/bank.toml`
+holds its DRC, LVS and extraction, one row on the bank alone and its two planted faults (the
+missing via and the wiring slip). Every whole-circuit bench simulates the extracted bank:
+`make extract` runs `signoff extract` and then `layout/bank_active.py`, which drops the dummy
+ring (every terminal on one rail, so no current and no charge) and keeps exactly parallel
+fingers as one instance with m (2488 devices as 1812 instances), and splits each coupling
+capacitor under 10 aF into halves to vssa (2299 of them), which keeps every net's total
+capacitance and, on the earlier bank, saved the conversion transient a fifth of its CPU time
+(doc/failures.rst). `doc/bank_layout.png` is generated
+from the GDS by `layout/bank_image.py` (`make layout-image`).
 
 ## Running it
 
@@ -212,26 +230,23 @@ and results table from the last sign-off run (it installs matplotlib if it is mi
 
 ## Simulation time
 
-The clean-clone CI run of 8ba7928 took 44.6 minutes of wall time on 8 cores, set-up and build
-included, and that of 4c2fa28, whose code and figures are the same, took 50.3 minutes, against
-the 45 minutes of the plan (signoff/pending, ci_time). Every ngspice runs one thread; the tests,
-the bank's configuration and the mixer's run side by side. In the run of 8ba7928 the mixer's
-bench phase took 33.5 minutes and its fault phase 10.6, because signoff gave each of its three
-faults two cores and the drivers' fault ran the edges bench in two rounds; 4c2fa28 moved the
-bank's wiring slip to the bank's configuration, and its fault phase took 6.0 minutes. Its bench
-phase took 43.5 minutes, because the machine ran slower: the conversion bench printed 70.4 to
-71.9 CPU minutes a corner against 55.8 to 56.5 in the run of 8ba7928, for the same decks, and
-the mismatch bench's weights deck of slow sample 1, run alone on an idle machine, took 26.9 s of
-CPU at 15:00 and 36.9 s at 18:15 on the same day. The conversion bench's nine 125 ns transients
-(about 18 CPU minutes each at the faster speed) are two thirds of the CPU time of the bench
-phase, and the 100 mismatch samples most of the rest. doc/failures.rst (CI over its 45 minutes)
-records what was mended and what each change saved.
+The clean-clone CI run of 604082f took 59.9 minutes of wall time on 8 cores, set-up and build
+included, against 40 minutes (signoff/pending, ci_time); three speed-test transients of 30 ns
+ran beside it for 7 of those minutes. Every ngspice runs one thread; the tests, the bank's
+configuration and the mixer's run side by side. The mixer's spec phase took 53.8 minutes and
+its fault phase 5.5. The conversion bench printed 78.7, 72.0 and 76.7 CPU minutes at typical,
+slow and fast for its nine 125 ns transients and its parameter decks, and each of the 100
+mismatch samples took about 52 s of CPU, so the bench phase alone holds over 45 minutes of
+CPU on 8 cores. doc/failures.rst (CI over its 45 minutes, CI time with the new steering)
+records what was mended, what was ruled out and what each change saved.
 
 ## Open work
 
 Rows that are not met and parts of the specification that are not built stand in
 `signoff/pending`, each with its figure and reason; CI prints that list. The largest are the
-model's agreement with the transistors (3.7 and 4.6 dB pessimistic at typical and slow), the
-nco's setup at the slow library (its code outputs arrive 0.101 ns late for drivers clocked at
-the nco's own clock pin), the edge skew, the unit gm ro and the LO ripple. Design failures met
+model's agreement with the transistors at fast (13.0 dB optimistic), the nco's setup at the
+slow library and the code interface behind it (the drivers retime on the clock at the nco's
+clock pin, and their decode's setup is not characterised), the LO ripple, the static output
+offset and the output headroom at the present load, whose pole (14.8 to 21.0 MHz) stays below
+the specification's "near 40 MHz" until those are mended, and the CI time. Design failures met
 so far, with their causes and fixes, are in doc/failures.rst.
