@@ -560,7 +560,8 @@ in part.
      - The built form keeps 127 whole units and adds two half slices: the extracted bank holds
        2488 devices (1812 simulated instances), 18 driver flops and 36 switch-gate nets. The
        conversion bench took 78.7, 72.0 and 76.7 CPU minutes (typical, slow, fast) and the
-       whole CI run 59.9 minutes on 8 cores, over the 40 minutes asked of it.
+       whole CI run 59.9 minutes on 8 cores, and 53.9 minutes in the clean-clone run of
+       7c0ac12 with the same figures, over the 40 minutes asked of it.
      - CI wall and CPU time in the README; signoff/pending, ci_time.
    * - X4
      - Half slices at half area would cut the DNL yield to about 90% at the plan's 1.6% unit

@@ -449,6 +449,8 @@ run side by side: the bank without the track shields (351 s of analysis), the dr
 were before the shields and the refit (336 s) and the design as built (352 s) took the same
 time within 5%, and a vssa bond wire of 1 pH in place of 1 nH saved 11%. In the mismatch
 bench, the direct Newton solve at slow in place of gmin stepping took 61 s against 52 s for
-sample 1. Not mended: the nine 125 ns transients and the 100 samples' ten operating points
-each are what the rows ask for, and no saving that keeps them was found (signoff/pending,
-ci_time).
+sample 1. The next clean-clone run, of 7c0ac12 (documents only, the same figures), took 53.9
+minutes with nothing beside it: a spec phase of 48.3 minutes and a fault phase of 5.2, with
+the conversion bench at 71.1, 65.2 and 69.2 CPU minutes. Not mended: the nine 125 ns
+transients and the 100 samples' ten operating points each are what the rows ask for, and no
+saving that keeps them was found (signoff/pending, ci_time).

@@ -230,14 +230,15 @@ and results table from the last sign-off run (it installs matplotlib if it is mi
 
 ## Simulation time
 
-The clean-clone CI run of 604082f took 59.9 minutes of wall time on 8 cores, set-up and build
-included, against 40 minutes (signoff/pending, ci_time); three speed-test transients of 30 ns
-ran beside it for 7 of those minutes. Every ngspice runs one thread; the tests, the bank's
-configuration and the mixer's run side by side. The mixer's spec phase took 53.8 minutes and
-its fault phase 5.5. The conversion bench printed 78.7, 72.0 and 76.7 CPU minutes at typical,
-slow and fast for its nine 125 ns transients and its parameter decks, and each of the 100
-mismatch samples took about 52 s of CPU, so the bench phase alone holds over 45 minutes of
-CPU on 8 cores. doc/failures.rst (CI over its 45 minutes, CI time with the new steering)
+The clean-clone CI run of 7c0ac12, whose code and figures are those of 604082f, took 53.9
+minutes of wall time on 8 cores, set-up and build included, against 40 minutes
+(signoff/pending, ci_time); that of 604082f took 59.9, with three speed-test transients of
+30 ns beside it for 7 of those minutes. Every ngspice runs one thread; the tests, the bank's
+configuration and the mixer's run side by side. In the run of 7c0ac12 the mixer's spec phase
+took 48.3 minutes and its fault phase 5.2, and the conversion bench printed 71.1, 65.2 and
+69.2 CPU minutes at typical, slow and fast for its nine 125 ns transients and its parameter
+decks (78.7, 72.0 and 76.7 in the run of 604082f). Each of the 100 mismatch samples took
+about 52 s of CPU, so the bench phase alone holds over 45 minutes of CPU on 8 cores. doc/failures.rst (CI over its 45 minutes, CI time with the new steering)
 records what was mended, what was ruled out and what each change saved.
 
 ## Open work
