@@ -510,6 +510,12 @@ clean-clone run that the README's results table names.
      - costs I/Q matching; chip fails on a write
      - Not mended here.
      - signoff/pending, input_timing.
+   * - W6b
+     - Found later: code7 feeds all eight drivers' decode; on an sg13g2_buf_2 the sign is
+       taken one edge late at typical, and HRR3 and HRR5 fail.
+     - chip fails while CI passes
+     - Drive stated in the datasheet's ports table.
+     - signoff/pending, code_interface.
 
 Review of the steering change
 -----------------------------

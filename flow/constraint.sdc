@@ -12,8 +12,10 @@ set_timing_derate -late -net_delay 1.05
 # Drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# Each code line goes to the decode inputs of the seven drivers and the route along the row.
-# We take 20 fF as an estimate until the top level is drawn.
+# code7 (the sign) goes to the decode inputs of all eight drivers, and each magnitude line to
+# one driver's decode; each also has its route along the row. We take 20 fF on every code line
+# as an estimate until the top level is drawn; code7's load, larger than the others', has not
+# been measured here.
 set_load 0.02 [get_ports {code[*]}]
 
 # Input budgets from the mean clock arrival at the registers
