@@ -173,11 +173,11 @@ runs the Icarus bench against the reference nco over 17 cases (FCW 1 for 1100 cy
 CORNERS = slow fast, 5% derate, typical timed as well) and prints its slack, route violations
 and clock-to-output. `make flow` also writes `benches/nco_tco.inc`, the clock-to-output per
 corner that the conversion bench's d_cosim bridges carry; sign-off runs leave it alone.
-The bridges drive the code pins ideally, while on the chip the routed nco's port buffers drive
-them (an sg13g2_buf_8 on every code output in the flow run of the present RTL) and code7 feeds
-the decode of all eight drivers, so with an sg13g2_buf_2 on code7 the sign is taken one clock
-edge late at typical and HRR3 and HRR5 fail (a whole-circuit run made outside this project's
-benches).
+The bridges drive the code pins ideally; on the chip the routed nco's port buffers drive them
+(an sg13g2_buf_8 on every code output in the routed netlist of the clean-clone CI run of
+3eedda1) and code7 feeds the decode of all eight drivers, so with an sg13g2_buf_2 on code7 the
+sign is taken one clock edge late at typical and HRR3 and HRR5 fail (a whole-circuit run made
+outside this project's benches).
 
 ## Blocks
 
